@@ -1,0 +1,18 @@
+// Cell generation
+#pragma once
+
+#include <string>
+
+#include "oxtrel/cellspec.hpp"
+#include "oxtrel/geometry.hpp"
+#include "oxtrel/rules.hpp"
+
+namespace oxtrel {
+
+Shapes generate(const CellSpec& spec, const Rules& rules);
+
+std::string write_gds(const Shapes& shapes, const Rules& rules);
+std::string write_lef(const Shapes& shapes, const Rules& rules, const std::string& origin);
+std::string write_site_lef(const Rules& rules);
+
+}  // namespace oxtrel

@@ -1,0 +1,31 @@
+// Grid maze router
+#pragma once
+
+#include <map>
+#include <set>
+#include <string>
+#include <vector>
+
+#include "oxtrel/geometry.hpp"
+#include "oxtrel/rules.hpp"
+
+namespace oxtrel {
+
+struct RouteProblem {
+  Coord width = 0, height = 0;
+  std::vector<Rect> fixed;                 // Metal1 shapes already drawn, with nets
+  std::vector<std::string> nets;           // nets to connect, in routing order
+  std::set<std::string> pin_nets;          // nets that need two access points
+};
+
+struct RouteResult {
+  std::vector<Rect> rects;                 // Metal1, Via1 and Metal2 added by the router
+  int iterations = 0;
+};
+
+RouteResult route(const RouteProblem& problem, const Rules& rules);
+
+// Adds Metal1 and Metal2 where a piece is under the minimum area; fills same-net notches
+void fix_area_and_notches(std::vector<Rect>& rects, Coord width, const Rules& rules);
+
+}  // namespace oxtrel

@@ -1,0 +1,100 @@
+// Placer tests
+#include <catch2/catch_test_macros.hpp>
+
+#include <sstream>
+
+#include "oxtrel/cellspec.hpp"
+#include "oxtrel/placer.hpp"
+#include "support.hpp"
+
+namespace {
+
+struct Dev {
+  std::string name, drain, gate, source;
+};
+
+std::string cell_text(const std::vector<Dev>& devices, const std::vector<std::string>& internal) {
+  std::ostringstream out;
+  out << "[cell]\nname = \"T\"\nkind = \"static\"\ninternal = [";
+  for (size_t k = 0; k < internal.size(); ++k) out << (k ? ", " : "") << "\"" << internal[k] << "\"";
+  out << "]\n";
+  for (const char* pin : {"Y", "VDD", "VSS"})
+    out << "[[pin]]\nname = \"" << pin << "\"\ndirection = \"" << (std::string(pin) == "Y" ? "output" : "inout")
+        << "\"\nuse = \"" << (std::string(pin) == "VDD" ? "power" : std::string(pin) == "VSS" ? "ground" : "signal")
+        << "\"\n";
+  for (const auto& d : devices)
+    out << "[[device]]\nname = \"" << d.name << "\"\ntype = \"sg13_hv_nmos\"\nw = 0.5\nl = 0.45\ndrain = \"" << d.drain
+        << "\"\ngate = \"" << d.gate << "\"\nsource = \"" << d.source << "\"\n";
+  return out.str();
+}
+
+// A series stack of n devices from VSS to Y
+std::string stack(int n) {
+  std::vector<Dev> devices;
+  std::vector<std::string> internal;
+  for (int k = 0; k < n; ++k) {
+    std::string lower = k == 0 ? "VSS" : "n" + std::to_string(k);
+    std::string upper = k == n - 1 ? "Y" : "n" + std::to_string(k + 1);
+    devices.push_back({"M" + std::to_string(100 + k), upper, "g" + std::to_string(k), lower});
+    internal.push_back("g" + std::to_string(k));
+    if (k > 0) internal.push_back(lower);
+  }
+  return cell_text(devices, internal);
+}
+
+std::string signature(const oxtrel::Row& row) {
+  std::string s;
+  for (const auto& c : row.columns)
+    s += (c.kind == oxtrel::ColumnKind::Gate ? "G:" : c.kind == oxtrel::ColumnKind::Diffusion ? "D:" : "-:") + c.net + " ";
+  return s;
+}
+
+}  // namespace
+
+TEST_CASE("14 devices take the exact search, 15 the heuristic") {
+  auto rules = project_rules();
+  auto s14 = oxtrel::parse_cell(stack(14), "s14", rules);
+  auto s15 = oxtrel::parse_cell(stack(15), "s15", rules);
+  auto r14 = oxtrel::order_row(oxtrel::make_fingers(s14, rules, false), false, rules);
+  auto r15 = oxtrel::order_row(oxtrel::make_fingers(s15, rules, false), false, rules);
+  CHECK(r14.exact);
+  CHECK_FALSE(r15.exact);
+  CHECK(r14.breaks == 0);
+}
+
+TEST_CASE("the same devices in two orders give the same placement") {
+  std::vector<Dev> devices = {{"MA", "n1", "g0", "VSS"}, {"MB", "Y", "g1", "n1"}, {"MC", "Y", "g2", "VSS"},
+                              {"MD", "n2", "g3", "Y"}};
+  std::vector<std::string> internal = {"n1", "n2", "g0", "g1", "g2", "g3"};
+  std::vector<Dev> reversed(devices.rbegin(), devices.rend());
+  auto rules = project_rules();
+  auto a = oxtrel::place(oxtrel::parse_cell(cell_text(devices, internal), "a", rules), rules);
+  auto b = oxtrel::place(oxtrel::parse_cell(cell_text(reversed, internal), "b", rules), rules);
+  CHECK(signature(a.nmos) == signature(b.nmos));
+  CHECK(a.columns == b.columns);
+}
+
+TEST_CASE("the exact search finds a chain the heuristic misses") {
+  std::vector<Dev> devices = {{"Ma", "n2", "g0", "n1"}, {"Mb", "n3", "g1", "n2"}, {"Mc", "n1", "g2", "VSS"}};
+  std::vector<std::string> internal = {"n1", "n2", "n3", "g0", "g1", "g2"};
+  auto text = cell_text(devices, internal);
+  auto exact_rules = project_rules();
+  auto greedy_rules = oxtrel::Rules::parse(replaced(rules_text(), "exact_search_limit = 14", "exact_search_limit = 0"), "g.toml");
+  auto spec = oxtrel::parse_cell(text, "t", exact_rules);
+  auto exact = oxtrel::order_row(oxtrel::make_fingers(spec, exact_rules, false), false, exact_rules);
+  auto greedy = oxtrel::order_row(oxtrel::make_fingers(spec, greedy_rules, false), false, greedy_rules);
+  CHECK(exact.breaks == 0);
+  CHECK(greedy.breaks == 1);
+}
+
+TEST_CASE("a device wider than its band is folded into fingers") {
+  std::vector<Dev> devices = {{"MW", "Y", "g0", "VSS"}};
+  auto text = replaced(cell_text(devices, {"g0"}), "w = 0.5", "w = 4.0");
+  auto rules = project_rules();
+  auto spec = oxtrel::parse_cell(text, "wide", rules);
+  auto fingers = oxtrel::make_fingers(spec, rules, false);
+  REQUIRE(fingers.size() == 2);
+  CHECK(fingers[0].w + fingers[1].w == 4000);
+  auto row = oxtrel::order_row(fingers, false, rules);
+  CHECK(row.breaks == 0);
+}

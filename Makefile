@@ -1,0 +1,107 @@
+# Oxtrel build and test
+
+SHELL := /bin/bash
+.SHELLFLAGS := -eu -o pipefail -c
+.NOTPARALLEL:
+.DEFAULT_GOAL := all
+
+PYTHON_EXE ?= /opt/eda/bin/python3
+APT_PACKAGES := cmake g++ pkg-config libtomlplusplus-dev catch2 valgrind
+PIP_PACKAGES := pytest
+JOBS := $(shell nproc)
+
+RULES := rules/sg13g2_hv.toml
+OXTREL := build/core/oxtrel
+CELLS := $(foreach dir,$(wildcard cells/*/),$(if $(wildcard $(dir)$(notdir $(dir:/=)).cell),$(notdir $(dir:/=))))
+BENCH_CELLS := INV_X1 TAP
+
+.PHONY: all install core cells lef test unit signoff bench clean
+
+all: install core cells
+
+# Install only what is missing
+install:
+	@missing=""; \
+	for package in $(APT_PACKAGES); do \
+	  dpkg-query -W -f='$${Status}' $$package 2>/dev/null | grep -q 'install ok installed' || missing="$$missing $$package"; \
+	done; \
+	if [ -n "$$missing" ]; then \
+	  echo "install: apt$$missing"; \
+	  apt-get update -qq; \
+	  DEBIAN_FRONTEND=noninteractive apt-get install -y -qq --no-install-recommends $$missing >/dev/null; \
+	fi
+	@for package in $(PIP_PACKAGES); do \
+	  $(PYTHON_EXE) -c "import $$package" 2>/dev/null || { \
+	    echo "install: pip $$package"; \
+	    $(PYTHON_EXE) -m pip install -q --disable-pip-version-check $$package; }; \
+	done
+
+# Configure once, then build
+core: install
+	@[ -f build/core/CMakeCache.txt ] || cmake -S . -B build/core -DCMAKE_BUILD_TYPE=Release
+	cmake --build build/core -j $(JOBS)
+
+# Generate every cell and the site from a clean folder
+cells: core
+	@[ -n "$(CELLS)" ] || { echo "cells: no cells/NAME/NAME.cell found"; exit 1; }
+	@rm -rf build/gds build/lef
+	@mkdir -p build/gds build/lef
+	@for cell in $(CELLS); do \
+	  $(OXTREL) cell --rules $(RULES) cells/$$cell/$$cell.cell \
+	    --gds build/gds/$$cell.gds --lef build/lef/$$cell.lef; \
+	done
+	@$(OXTREL) site --rules $(RULES) --lef build/lef/HvCoreSite.lef
+	@mkdir -p build/doc
+	@python3 scripts/row_template.py $(RULES) build/doc/row-template.md
+
+# Refresh the committed LEF views and the row-template document
+lef: cells
+	@mkdir -p lef
+	@rm -f lef/*.lef
+	cp build/lef/*.lef lef/
+	cp build/doc/row-template.md doc/row-template.md
+
+# Every phase in turn, with its time in build/phases.txt
+test:
+	@mkdir -p build
+	@rm -f build/phases.txt
+	@for phase in install core cells unit signoff; do \
+	  begin=$$(date +%s); \
+	  $(MAKE) --no-print-directory $$phase || exit $$?; \
+	  printf '%-8s %5d s\n' $$phase $$(( $$(date +%s) - begin )) | tee -a build/phases.txt; \
+	done
+
+unit: core
+	ctest --test-dir build/core --output-on-failure --no-tests=error
+	$(PYTHON_EXE) -m pytest -q -p no:cacheprovider tests
+
+# Judge the library, then show what is still open
+signoff: cells
+	@rm -f build/signoff.out
+	@status=0; \
+	signoff run signoff/oxtrel.toml 2>&1 | tee build/signoff.out || status=$$?; \
+	echo; \
+	echo "signoff/pending:"; \
+	if [ -f signoff/pending ]; then cat signoff/pending; else echo "(no file)"; fi; \
+	verdict=$$(tail -n 1 build/signoff.out); \
+	case "$$verdict" in \
+	  "SIGNOFF PASS"|"SIGNOFF PASS "*|"SIGNOFF OPEN"|"SIGNOFF OPEN "*) ;; \
+	  *) echo "signoff: last line is not SIGNOFF PASS or SIGNOFF OPEN"; exit 1 ;; \
+	esac; \
+	exit $$status
+
+# Count instructions of one generation per cell
+bench: core
+	@mkdir -p build/bench
+	@for cell in $(BENCH_CELLS); do \
+	  valgrind --tool=callgrind --callgrind-out-file=build/bench/$$cell.callgrind \
+	    $(OXTREL) cell --rules $(RULES) cells/$$cell/$$cell.cell \
+	    --gds build/bench/$$cell.gds --lef build/bench/$$cell.lef \
+	    >build/bench/$$cell.log 2>&1 || { cat build/bench/$$cell.log; exit 1; }; \
+	  count=$$(sed -n 's/^totals: *//p' build/bench/$$cell.callgrind); \
+	  [ -n "$$count" ] || { echo "bench: no instruction count for $$cell"; exit 1; }; \
+	  echo "$$cell Ir=$$count"; \
+	done
+
+clean:
+	rm -rf build

@@ -1,0 +1,4 @@
+* TAP schematic
+.subckt TAP VDD VSS
+*.PININFO VDD:B VSS:B
+.ends TAP

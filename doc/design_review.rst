@@ -1,0 +1,151 @@
+Design review
+=============
+
+This table holds every finding raised against the Oxtrel architecture, with the failing case that makes it real, its severity, the fix taken into the plan and the test or run that shows the fix holds. Rows DR1 to DR12 come from the review of the first plan (Design review of the architecture). Rows R6-1 to R6-3 come from the second review, raised as issue 6. A step is one of the order of work in Oxtrel architecture, section 13.
+
+A row is closed only when its covering test or run exists and passes in CI. Until then the finding stands in the pending list (``signoff/pending``) under the key ``plan:review:ID``, and no release is cut while that list holds a row. When you land the part that covers a finding, you update the row's status and remove its pending row in the same change. A fix may not ease a requirement or a locked row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 14 13
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - DR1
+     - The internal node driven from A_N had the name of the output pin ``Y``. Read that way, N3 and N4 drive the output from A_N, and a schematic run held Y_N under 1.09 V with 4 of 8 cycles wrong.
+     - high
+     - The internal nodes are ``X`` (gate of N5) and ``X_N`` (gate of N6). The cell-source reader refuses an internal net or label that reuses a pin name.
+     - The cell-source reader's test in ``core/tests``. LVS of CPAL_BUF and the spec rows of the chain bench.
+     - Open in part. The reader's rule is in place. LVS and the chain rows stay on the pending list until CPAL_BUF and the chain bench exist (step 3, issue 4).
+   * - DR2
+     - Full swing was judged on the high rail only. The idle rail crosses 5 % of VDD at 586 MHz (typ) and 336 MHz (slow) while the high rail holds to about 1.25 GHz and 0.72 GHz, so the clock-rate study would report a rate 2.1 times too high.
+     - high
+     - The figure ``low_frac`` with the locked row ``low``. The chain bench, the clock-rate study, the inverter chain and the independent test all judge both rails.
+     - Spec row ``low`` of the chain bench. The clock-rate study's tests in which only one rail fails.
+     - Open. It stays on the pending list until the chain bench (step 3, issue 4) and the clock-rate study (step 8) exist.
+   * - DR3
+     - A Liberty ``ff`` holds Y while PHI is low, but the transistors and the return-to-zero Verilog fall to 0. signoff's logic check would fail every CPAL cell at both corners on the vector that lowers PHI.
+     - high
+     - The outputs are ``IQ & PHI`` and ``IQN & PHI``, sampled on PHI's rise. The inputs are described to signoff as return-to-zero dual rail, and CPAL_BUF settles that description before the other CPAL cells get Liberty.
+     - signoff's logic, liberty and arcs checks on CPAL_BUF.
+     - Open. It stays on the pending list until CPAL_BUF's Liberty and Verilog exist (step 4).
+   * - DR4
+     - CI must rebuild, characterise and route on every landing, and the committed views must equal the rebuilt ones. The first plan's ``make test`` did neither, so ``rebuilt`` would fail once Liberty exists and ``routed`` would fail for lack of a block.
+     - high
+     - ``make test`` builds every view and the block before ``signoff run``. One Liberty grid, the one CI builds, is committed, and the studies do not write ``lib/``.
+     - CI (``.ci/run``), through signoff's ``rebuilt`` and ``routed`` checks.
+     - Open in part. CI rebuilds the GDS and LEF of INV_X1 and TAP. Liberty under ``rebuilt`` and the routed block stay on the pending list until the block flow and INV_X1's Liberty exist (step 2).
+   * - DR5
+     - Full characterisation did not fit CI. On 2 cores it took 20 to 26 min with scalar setup and hold and 115 to 185 min with 5 x 5 tables, beside 26 to 33 min for the rest of CI, against a limit of 60 min.
+     - high
+     - Fixed templates, one ngspice session per cell and corner, a budget of 45 min on 2 cores, and the time of each CI phase printed.
+     - CI (``.ci/run``), which prints the time of each phase.
+     - Open in part. The phase times are printed. The characterisation phase is first timed with INV_X1's Liberty and stays on the pending list until then (step 2).
+   * - DR6
+     - The Liberty work was one issue, but a clean pass of characterisation, signoff and CI takes 81 to 105 min on 2 cores, and the CPAL arcs already needed several passes in the trial.
+     - medium
+     - The work is split into CPAL_BUF first, then the static cells, then the other CPAL cells. ``make lib CELLS="..."`` characterises only the cells named.
+     - The order of work (Oxtrel architecture, section 13). The ``CELLS`` option of ``make lib``.
+     - Open in part. The split is in the order of work. ``make lib CELLS`` stays on the pending list until the characteriser exists (step 2).
+   * - DR7
+     - With the PHI pin ``USE POWER``, OpenROAD's ``write_verilog`` dropped every ``.PHI(...)`` connection (0 of 48 instances in the trial), so Icarus would see PHI floating and the gate-level test could not pass.
+     - high
+     - The PHI pin is ``USE CLOCK``, and the stripe and Via1 recipe is proven again with it. A test counts the PHI connections in the netlist that Icarus runs, one per CPAL instance on its stage's phase.
+     - The PHI count test of the block.
+     - Open. It stays on the pending list until CPAL_BUF sits in the block on its phases (step 4).
+   * - DR8
+     - One PHI diffusion strip capped N5 and N6 at 2.33 um. The 50 fF optimum lies near 2.8 um in the schematic trial, so the sizing study would report the cap as the optimum.
+     - high
+     - The placer folds N5 and N6 into fingers around several PHI strips, joined inside the cell clear of the phase keep-out, and the Via1 step lands on the PHI pin's own shapes. The sizing grid starts at 0.30 um, and an optimum at either end of it is a listed miss.
+     - Core tests on CPAL_BUF at ``n5_w`` = 2.33, 2.335 and 4.0, and an error at 4.005. The sizing study.
+     - Open. It stays on the pending list until CPAL_BUF (step 3, issue 4) and the sizing study (step 7) exist.
+   * - DR9
+     - A swap of A and C in CPAL_AO21's cell source alone fails only LVS, and a swap in its Verilog model alone fails only the gate-level test.
+     - medium
+     - One patch swaps A and C in both the cell source and the Verilog model. Two fault entries judge it, one that must fail ``lvs`` and one that runs the gate-level test.
+     - The two AO21 fault entries.
+     - Open. It stays on the pending list until CPAL_AO21 and the gate-level test exist (step 10).
+   * - DR10
+     - A missing result could count as a pass, for example ``.ci/run`` passing when no FAIL is printed, or the clock-rate bisection stepping past a run that ngspice voided.
+     - medium
+     - ``.ci/run`` passes only when ``make test`` exits 0 and signoff's last line is SIGNOFF PASS or SIGNOFF OPEN. In the studies a run without its figures is a failure at that point, and a chain that fails at 50 MHz fails the study.
+     - CI (``.ci/run``). The clock-rate study's test with a voided run.
+     - Open in part. The CI rule is in place. The voided-run test stays on the pending list until the clock-rate study exists (step 8).
+   * - DR11
+     - A fault build that reached characterisation would cost about 40 min per fault, and the cut-N5 copy would not build, which signoff scores as no catch.
+     - medium
+     - Fault builds run ``make cells`` only. The cut-N5 patch ties N5's gate to VSS, so the copy builds and X stays near 0.24 V. The chain bench has ``minutes = 2``.
+     - The fault entries ``cut_n5_gate`` and ``swap_phi23``.
+     - Open. It stays on the pending list until the chain bench and its faults exist (step 3, issue 4).
+   * - DR12
+     - An exact diffusion-order search up to 16 devices a row took 143 ms for 16 devices against a PCell budget of 50 ms.
+     - low
+     - Exact search up to 14 devices a row and a deterministic heuristic above.
+     - The placer test in ``core/tests`` (14 devices searched exactly, 15 by the heuristic). ``make bench``, which reports instruction counts under callgrind.
+     - Open in part. The search bound is covered. The count on CPAL_AO21 at its largest N5/N6 width, the case the plan names, stays on the pending list until that cell exists (step 10).
+   * - R6-1
+     - Stage 2 passing a 1 must lift X to at least VDD + VTN, which is 3.3 + 1.10 = 4.40 V at typ and 3.0 + 1.11 = 4.11 V at slow. While PHI2 still holds after A has returned to 0, N1 and N2 have 0 V on their gates and X on their drains, so their VGD is at least that level (about 4.7 V in the schematic trial) against the 3.6 V of the stress row. VGD does not depend on L, so a variant at L = 0.6 is stressed the same and a longer L cannot cure it (Oxtrel architecture, sections 3 and 7.4). Probe figures: see the note below the table.
+     - high
+     - The review suggests a series nMOS with its gate at VDD between the pass network and X, and another before X_N, in every CPAL cell. The description of CPAL_BUF and of every later CPAL cell carries this rule. X and X_N are isolated from the pass network while they bootstrap, and a longer L is not offered as the cure. The probe below shows that the series device alone leaves ``stress_v`` at 3.73 V, so the design of CPAL_BUF must also limit the undershoot of a floating X.
+     - Spec rows ``x_bootstrap`` and ``stress`` of the chain bench, and the stress figure of each CPAL cell.
+     - Not built yet. It belongs to CPAL_BUF and the chain bench (step 3, issue 4) and to every CPAL cell after it.
+   * - R6-2
+     - The Verilog models output the sampled function from the true input rails only. A block that miswires a complement input (B_N) passes all 32 combinations of the gate-level test and passes LVS.
+     - medium
+     - The description of every CPAL Verilog model and of the gate-level test carries this rule. A model drives both outputs to x when any input pair is not complementary at PHI's rise, and the test checks both rails of every output.
+     - The gate-level test in Icarus.
+     - Not built yet. It belongs to the CPAL Verilog models, from CPAL_BUF's (step 4) on, and to the gate-level test (step 10).
+   * - R6-3
+     - A constant from TIEHI or TIELO on a pass-gate control input keeps a pass device on after the data input has returned to 0, so X discharges while the phase still holds. Y is then left about one pMOS threshold above 0 (the pMOS threshold was 0.64 V at typ in the schematic trial).
+     - high
+     - The description of the ties and of the adder slice carries this rule. A tie drives only CPAL_BUF inputs, one phase ahead of the cell that uses the constant, so that cell receives it as a return-to-zero pair. The block test refuses any other tie connection to a CPAL cell. This changes the use of ties in Oxtrel architecture, section 9.
+     - The block test of tie connections.
+     - Not built yet. It belongs to TIEHI and TIELO (step 9) and to the adder slice (step 10).
+
+Probe of case R6-1
+------------------
+
+The case holds. A schematic probe of one CPAL_BUF stage in the three-stage chain was run at the typical
+corner only (tt, 3.3 V, 25 C, 100 MHz, 20 fF on each rail of the last stage), with ngspice-45 on one thread.
+The decks are ``benches/probes/cpal_stress.sp`` (the plan's circuit) and
+``benches/probes/cpal_stress_isolated.sp`` (the suggested series nMOS, W = 0.5 um, L = 0.45 um, gate at VDD,
+before X and before X_N). Both measure VTN in the same deck (1.105 V, source at VDD) and read the last five
+of 13 cycles.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure of stage 2
+     - plan's circuit
+     - with the series nMOS
+   * - peak of X and X_N
+     - 4.90 V
+     - 5.08 V
+   * - x_margin_v
+     - 0.50 V
+     - 0.67 V
+   * - N1 largest of VGD and VDS
+     - 4.85 V
+     - 2.56 V
+   * - N2 largest VGD
+     - 5.01 V
+     - 3.30 V
+   * - series nMOS largest VGD
+     - none
+     - 3.73 V
+   * - stress_v
+     - 5.01 V (N2, N4)
+     - 3.73 V (series devices)
+   * - stage 3 swing_frac and low_frac
+     - 1.000 and 0.013
+     - 1.000 and 0.013
+
+The series device keeps the bootstrap and full swing and takes N1 to N4 down to 3.30 V, but ``stress_v``
+stays 0.13 V over the 3.6 V of the stretch row. The rest is on the series device itself: when X is low and
+floating and the phase falls, X is coupled down to about -0.43 V while its gate sits at 3.3 V. The slow
+corner, the extracted netlists and a bench with the pattern count were not run. The case stays open on the
+pending list for CPAL_BUF (step 3), whose design must bring ``stress_v`` to the row or list the miss.

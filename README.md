@@ -1,0 +1,59 @@
+# Oxtrel
+
+Oxtrel is a layout engine and cell library for complementary pass-transistor adiabatic logic (CPAL) on the 3.3 V thick-oxide devices of IHP SG13G2. You describe each cell once, as a grid of sg13_hv_nmos and sg13_hv_pmos devices with net labels. A C++17 core places the devices for shared diffusion, routes them on Metal1 and Metal2, and writes GDS and LEF. Every dimension it draws is read from one rules file, `rules/sg13g2_hv.toml`, filled from the kit's values.
+
+## Getting started
+
+Two commands do all the set-up on a fresh machine. Run them as root from the repository's root.
+
+| command | what it does |
+|---|---|
+| `make` | installs whatever is missing, builds the core with CMake into `build/core`, and generates every cell into `build/gds` and `build/lef`, printing one line per cell (devices, width, height, area) |
+| `make test` | does all of `make`, runs the C++ unit tests (ctest) and the Python tests (pytest), then runs `signoff run signoff/oxtrel.toml` and prints the pending list |
+
+The packages come from Debian (libtomlplusplus-dev, catch2, valgrind, cmake, g++, pkg-config) and from PyPI (pytest, installed into `$PYTHON_EXE`). The Python tests need the `klayout` module of `$PYTHON_EXE`, which is `/opt/eda/bin/python3` unless you set it. Both targets install only what is missing, so you can run them again at any time.
+
+`make test` passes only when every unit test passes and the last line of the sign-off is `SIGNOFF PASS` or `SIGNOFF OPEN`. The output of the sign-off is kept in `build/signoff.out`, and its reports in `build/signoff/oxtrel/`.
+
+## Sign-off
+
+The `signoff` command is a tool the project needs but does not contain. It must already be installed on the machine. It judges the layouts, schematics and LEF views against the kit and against the locked specification in `signoff/oxtrel.limits.toml`.
+
+Only `SIGNOFF PASS` as the last line means that the library is signed off. `SIGNOFF OPEN` means that every item that failed is listed in `signoff/pending`, the list of open items, each with its reason. No release is cut while that list holds a row.
+
+## Other targets
+
+| command | what it does |
+|---|---|
+| `make cells` | regenerates every `cells/NAME/NAME.cell` and the site `HvCoreSite` |
+| `make lef` | copies `build/lef/*.lef` to `lef/` and the generated row-template document to `doc/`, the committed views that the sign-off compares with a fresh build |
+| `make bench` | runs the generation of INV_X1 and TAP under callgrind and prints the instruction count (Ir) of each |
+| `make clean` | removes `build/` |
+
+To generate one cell with your own parameters, call the command directly:
+
+```
+build/core/oxtrel cell --rules rules/sg13g2_hv.toml cells/INV_X1/INV_X1.cell \
+    --gds build/gds/INV_X1.gds --lef build/lef/INV_X1.lef -p wn=0.8
+```
+
+On any error it exits with status 1, names the key, line, net or parameter on stderr, and writes nothing.
+
+CI runs `.ci/run`, which calls `make test` with an empty `HOME` and prints the time of each phase from `build/phases.txt`.
+
+## Repository
+
+| path | contents |
+|---|---|
+| `Makefile`, `.ci/run`, `CMakeLists.txt` | build, test and CI entry points |
+| `core/` | the C++17 core: `include/oxtrel/`, `src/`, the `oxtrel` command, the C interface for PCells and the Catch2 tests |
+| `rules/sg13g2_hv.toml` | every layer, rule and row-template value the generator draws, each rule with its section of the kit's layout rules |
+| `cells/NAME/` | `NAME.cell`, the symbolic source, and `NAME.spice`, the schematic written by hand |
+| `lef/` | committed LEF views, compared by the sign-off with a fresh build |
+| `benches/` | ngspice decks: the inverter sizing bench and the probes of the review |
+| `scripts/` | `row_template.py`, which writes `doc/row-template.md` from the rules file |
+| `signoff/` | `oxtrel.toml`, `oxtrel.limits.toml` (locked) and `pending` |
+| `tests/` | pytest tests, with `cases/` for inputs the project writes |
+| `doc/` | the row template and the design review |
+
+The PCells, Liberty, Verilog, the characteriser, the studies and the block flow follow the order of work in the architecture. Until each exists, it stands in `signoff/pending`.

@@ -98,3 +98,30 @@ TEST_CASE("a device wider than its band is folded into fingers") {
   auto row = oxtrel::order_row(fingers, false, rules);
   CHECK(row.breaks == 0);
 }
+
+TEST_CASE("nMOS and pMOS gates of one net share a poly column") {
+  auto rules = project_rules();
+  auto spec = oxtrel::load_cell(root_path("cells/INV_X1/INV_X1.cell"), rules);
+  auto pl = oxtrel::place(spec, rules);
+  REQUIRE(pl.columns == 3);
+  CHECK(pl.nmos.columns[1].kind == oxtrel::ColumnKind::Gate);
+  CHECK(pl.pmos.columns[1].kind == oxtrel::ColumnKind::Gate);
+  CHECK(pl.nmos.columns[1].net == "A");
+  CHECK(pl.pmos.columns[1].net == "A");
+}
+
+TEST_CASE("gates of different nets never share a column or crowd the contact row") {
+  std::vector<Dev> devices = {{"MA", "Y", "g0", "VSS"}, {"MB", "Y", "g1", "VSS"}};
+  auto rules = project_rules();
+  auto text = cell_text(devices, {"g0", "g1"});
+  text += "[[device]]\nname = \"MP\"\ntype = \"sg13_hv_pmos\"\nw = 0.5\nl = 0.4\ndrain = \"Y\"\ngate = \"g1\"\nsource = \"VDD\"\n";
+  auto pl = oxtrel::place(oxtrel::parse_cell(text, "t", rules), rules);
+  for (int c = 0; c < pl.columns; ++c) {
+    const auto& n = pl.nmos.columns[size_t(c)];
+    for (int d = std::max(0, c - 1); d <= std::min(pl.columns - 1, c + 1); ++d) {
+      const auto& p = pl.pmos.columns[size_t(d)];
+      if (n.kind == oxtrel::ColumnKind::Gate && p.kind == oxtrel::ColumnKind::Gate)
+        CHECK((c == d && n.net == p.net));
+    }
+  }
+}

@@ -64,3 +64,63 @@ TEST_CASE("two nets fight for one column and are negotiated apart") {
     for (const auto& b : result.rects)
       if (a.layer == b.layer && a.net != b.net) CHECK_FALSE(a.box.overlaps(b.box));
 }
+
+namespace {
+
+double area_um2(const std::vector<oxtrel::Rect>& rects, const std::string& net) {
+  // Pieces in these tests do not overlap, so their areas add up
+  double area = 0;
+  for (const auto& r : rects)
+    if (r.net == net) area += double(r.box.width()) * double(r.box.height()) * 1e-6;
+  return area;
+}
+
+}  // namespace
+
+TEST_CASE("a Metal1 piece under the minimum area is lengthened") {
+  std::vector<oxtrel::Rect> rects = {{"Metal1", {640, 3230, 800, 3490}, "A"}};
+  oxtrel::fix_area_and_notches(rects, 1440, project_rules());
+  REQUIRE(rects.size() == 1);
+  CHECK(rects[0].box.width() == 160);
+  CHECK(area_um2(rects, "A") >= 0.09);
+}
+
+TEST_CASE("a piece exactly at the minimum area is left alone, one just under is not") {
+  std::vector<oxtrel::Rect> at = {{"Metal1", {500, 1000, 700, 1450}, "A"}};
+  oxtrel::fix_area_and_notches(at, 1440, project_rules());
+  CHECK(at[0].box.y1 == 1450);
+  std::vector<oxtrel::Rect> under = {{"Metal1", {500, 1000, 700, 1445}, "A"}};
+  oxtrel::fix_area_and_notches(under, 1440, project_rules());
+  CHECK(under[0].box.height() > 445);
+  CHECK(area_um2(under, "A") >= 0.09);
+}
+
+TEST_CASE("a small Metal2 piece is lengthened against the Metal2 minimum") {
+  std::vector<oxtrel::Rect> rects = {{"Metal2", {620, 700, 820, 990}, "A"}};
+  oxtrel::fix_area_and_notches(rects, 1440, project_rules());
+  CHECK(area_um2(rects, "A") >= 0.144);
+}
+
+TEST_CASE("a small piece boxed in by other nets fails with its net") {
+  std::vector<oxtrel::Rect> rects = {{"Metal1", {640, 3230, 800, 3490}, "A"},
+                                     {"Metal1", {0, 3600, 1440, 3800}, "B"},
+                                     {"Metal1", {0, 2900, 1440, 3100}, "C"}};
+  REQUIRE_THROWS_WITH(oxtrel::fix_area_and_notches(rects, 1440, project_rules()),
+                      ContainsSubstring("net A") && ContainsSubstring("minimum area"));
+}
+
+TEST_CASE("a notch between two pieces of one net is filled") {
+  std::vector<oxtrel::Rect> rects = {{"Metal1", {160, 1000, 320, 2000}, "A"},
+                                     {"Metal1", {420, 1000, 580, 2000}, "A"}};
+  oxtrel::fix_area_and_notches(rects, 1440, project_rules());
+  REQUIRE(rects.size() == 3);
+  CHECK(rects[2].box.x0 == 320);
+  CHECK(rects[2].box.x1 == 420);
+}
+
+TEST_CASE("two nets at exactly their space are left alone") {
+  std::vector<oxtrel::Rect> rects = {{"Metal1", {160, 1000, 320, 2000}, "A"},
+                                     {"Metal1", {500, 1000, 660, 2000}, "B"}};
+  oxtrel::fix_area_and_notches(rects, 1440, project_rules());
+  CHECK(rects.size() == 2);
+}

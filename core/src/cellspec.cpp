@@ -7,7 +7,7 @@
 #include <set>
 #include <sstream>
 
-#include <toml++/toml.hpp>
+#include "toml_source.hpp"
 
 namespace oxtrel {
 
@@ -31,12 +31,6 @@ std::string CellSpec::ground_net() const {
 
 namespace {
 
-std::string line_of(const std::string& source, const toml::node& node) {
-  std::ostringstream out;
-  out << source << ":" << node.source().begin.line;
-  return out.str();
-}
-
 std::string need_string(const toml::table& t, const char* key, const std::string& context,
                         const std::string& source) {
   auto v = t[key].value<std::string>();
@@ -48,14 +42,7 @@ std::string need_string(const toml::table& t, const char* key, const std::string
 
 CellSpec parse_cell(const std::string& text, const std::string& source, const Rules& rules,
                     const ParameterValues& values) {
-  toml::table doc;
-  try {
-    doc = toml::parse(text, source);
-  } catch (const toml::parse_error& e) {
-    std::ostringstream out;
-    out << source << ":" << e.source().begin.line << ": garbled line: " << e.description();
-    throw Error(out.str());
-  }
+  toml::table doc = parse_toml(text, source);
 
   CellSpec spec;
   auto* cell = doc["cell"].as_table();

@@ -5,7 +5,7 @@
 #include <fstream>
 #include <sstream>
 
-#include <toml++/toml.hpp>
+#include "toml_source.hpp"
 
 namespace oxtrel {
 
@@ -31,12 +31,6 @@ const char* const kRequiredLayers[] = {"Activ", "GatPoly", "Cont", "Metal1", "Me
                                        "Metal1_text", "Metal2", "Via1", "pSD", "DigiBnd",
                                        "NWell", "ThickGateOx", "prBoundary"};
 
-std::string where(const std::string& source, const toml::node& node) {
-  std::ostringstream out;
-  out << source << ":" << node.source().begin.line;
-  return out.str();
-}
-
 }  // namespace
 
 Coord Rules::to_dbu(double um) const {
@@ -54,24 +48,17 @@ Rules Rules::load(const std::string& path) {
 Rules Rules::parse(const std::string& text, const std::string& source) {
   Rules r;
   r.source_ = source;
-  toml::table doc;
-  try {
-    doc = toml::parse(text, source);
-  } catch (const toml::parse_error& e) {
-    std::ostringstream out;
-    out << source << ":" << e.source().begin.line << ": garbled line: " << e.description();
-    throw Error(out.str());
-  }
+  toml::table doc = parse_toml(text, source);
 
   // Read a length, checking it lies on the grid
   auto length_of = [&](const toml::node& node, const std::string& key) -> Coord {
     auto value = node.value<double>();
-    if (!value) throw Error(where(source, node) + ": key " + key + " is not a number");
+    if (!value) throw Error(line_of(source, node) + ": key " + key + " is not a number");
     double scaled = *value * double(r.dbu_per_um_);
     Coord c = Coord(std::llround(scaled));
     if (std::fabs(scaled - double(c)) > 1e-6 || c % r.grid_ != 0) {
       std::ostringstream out;
-      out << where(source, node) << ": key " << key << " = " << *value << " is off the "
+      out << line_of(source, node) << ": key " << key << " = " << *value << " is off the "
           << r.to_um(r.grid_) << " um grid";
       throw Error(out.str());
     }
@@ -87,7 +74,7 @@ Rules Rules::parse(const std::string& text, const std::string& source) {
   auto grid = (*units)["grid"].value<double>();
   if (!grid) throw Error(source + ": missing key units.grid");
   r.grid_ = Coord(std::llround(*grid * double(r.dbu_per_um_)));
-  if (r.grid_ <= 0) throw Error(where(source, *(*units)["grid"].node()) + ": key units.grid is not positive");
+  if (r.grid_ <= 0) throw Error(line_of(source, *(*units)["grid"].node()) + ": key units.grid is not positive");
 
   // Layers
   auto* layers = doc["layers"].as_table();
@@ -95,7 +82,7 @@ Rules Rules::parse(const std::string& text, const std::string& source) {
   for (auto&& [key, node] : *layers) {
     auto* pair = node.as_array();
     if (!pair || pair->size() != 2 || !(*pair)[0].is_integer() || !(*pair)[1].is_integer())
-      throw Error(where(source, node) + ": key layers." + std::string(key.str()) +
+      throw Error(line_of(source, node) + ": key layers." + std::string(key.str()) +
                   " must be [layer, datatype]");
     r.layers_[std::string(key.str())] = {int(*(*pair)[0].value<int64_t>()),
                                          int(*(*pair)[1].value<int64_t>())};
@@ -107,14 +94,14 @@ Rules Rules::parse(const std::string& text, const std::string& source) {
   for (auto&& [key, node] : *rules) {
     std::string name(key.str());
     auto* entry = node.as_table();
-    if (!entry || !(*entry)["value"]) throw Error(where(source, node) + ": key rules." + name + " has no value");
+    if (!entry || !(*entry)["value"]) throw Error(line_of(source, node) + ": key rules." + name + " has no value");
     auto unit = (*entry)["unit"].value<std::string>();
     auto section = (*entry)["section"].value<std::string>();
-    if (!section) throw Error(where(source, node) + ": key rules." + name + " has no section");
+    if (!section) throw Error(line_of(source, node) + ": key rules." + name + " has no section");
     r.sections_[name] = *section;
     if (unit && *unit == "um2") {
       auto value = (*entry)["value"].value<double>();
-      if (!value) throw Error(where(source, node) + ": key rules." + name + " is not a number");
+      if (!value) throw Error(line_of(source, node) + ": key rules." + name + " is not a number");
       r.areas_[name] = *value;
     } else {
       r.rules_[name] = length_of(*(*entry)["value"].node(), "rules." + name);
@@ -145,7 +132,7 @@ Rules Rules::parse(const std::string& text, const std::string& source) {
   if (!gen) throw Error(source + ": missing key [generator]");
   for (auto&& [key, node] : *gen) {
     auto value = node.value<double>();
-    if (!value) throw Error(where(source, node) + ": key generator." + std::string(key.str()) + " is not a number");
+    if (!value) throw Error(line_of(source, node) + ": key generator." + std::string(key.str()) + " is not a number");
     r.generator_[std::string(key.str())] = *value;
   }
 

@@ -124,3 +124,24 @@ TEST_CASE("two nets at exactly their space are left alone") {
   oxtrel::fix_area_and_notches(rects, 1440, project_rules());
   CHECK(rects.size() == 2);
 }
+
+TEST_CASE("a crossing goes over on Metal2 outside the phase keep-out") {
+  oxtrel::RouteProblem p;
+  p.width = 1440;
+  p.height = 6720;
+  p.fixed.push_back({"Metal1", {160, 3000, 320, 3700}, "B"});
+  p.fixed.push_back({"Metal1", {1120, 3000, 1280, 3700}, "B"});
+  p.fixed.push_back({"Metal1", {600, -300, 840, 7000}, "W"});
+  p.nets = {"B"};
+  auto rules = project_rules();
+  auto result = oxtrel::route(p, rules);
+  int vias = 0, metal2 = 0;
+  for (const auto& r : result.rects) {
+    if (r.layer == "Via1") ++vias;
+    if (r.layer != "Metal2") continue;
+    ++metal2;
+    CHECK((r.box.y1 <= 2040 || r.box.y0 >= 4680));
+  }
+  CHECK(vias == 2);
+  CHECK(metal2 > 0);
+}

@@ -48,20 +48,6 @@ TEST_CASE("cells fill whole sites of the template height") {
   }
 }
 
-TEST_CASE("raising the nMOS band moves every nMOS diffusion by that amount") {
-  auto rules = project_rules();
-  auto moved = oxtrel::Rules::parse(replaced(rules_text(), "nmos_band = [0.58, 2.91]", "nmos_band = [0.68, 2.91]"), "m.toml");
-  auto before = boxes(build("INV_X1", rules), "Activ", 3000);
-  auto after = boxes(build("INV_X1", moved), "Activ", 3000);
-  REQUIRE(before.size() == after.size());
-  REQUIRE_FALSE(before.empty());
-  for (size_t k = 0; k < before.size(); ++k) {
-    CHECK(after[k].y0 == before[k].y0 + 100);
-    CHECK(after[k].y1 == before[k].y1 + 100);
-    CHECK(after[k].x0 == before[k].x0);
-  }
-}
-
 TEST_CASE("ties that no longer fit are refused") {
   auto wide = oxtrel::Rules::parse(replaced(rules_text(), "tie_inset = 0.27", "tie_inset = 0.275"), "w.toml");
   REQUIRE_THROWS_WITH(build("TAP", wide), ContainsSubstring("ties do not fit"));

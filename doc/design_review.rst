@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds every finding raised against the Oxtrel architecture, with the failing case that makes it real, its severity, the fix taken into the plan and the test or run that shows the fix holds. Rows DR1 to DR12 come from the review of the first plan (Design review of the architecture). Rows R6-1 to R6-3 come from the second review, raised as issue 6. A step is one of the order of work in Oxtrel architecture, section 13.
+This table holds every finding raised against the Oxtrel architecture, with the failing case that makes it real, its severity, the fix taken into the plan and the test or run that shows the fix holds. Rows DR1 to DR12 come from the review of the first plan (Design review of the architecture). Rows R6-1 to R6-3 come from the second review, raised as issue 6. Rows C1 to C4 come from probes of the core on cells outside the library. A step is one of the order of work in Oxtrel architecture, section 13.
 
 A row is closed only when its covering test or run exists and passes in CI. Until then the finding stands in the pending list (``signoff/pending``) under the key ``plan:review:ID``, and no release is cut while that list holds a row. When you land the part that covers a finding, you update the row's status and remove its pending row in the same change. A fix may not ease a requirement or a locked row.
 
@@ -105,6 +105,30 @@ A row is closed only when its covering test or run exists and passes in CI. Unti
      - The description of the ties and of the adder slice carries this rule. A tie drives only CPAL_BUF inputs, one phase ahead of the cell that uses the constant, so that cell receives it as a return-to-zero pair. The block test refuses any other tie connection to a CPAL cell. This changes the use of ties in Oxtrel architecture, section 9.
      - The block test of tie connections.
      - Not built yet. It belongs to TIEHI and TIELO (step 9) and to the adder slice (step 10).
+   * - C1
+     - Found by generating larger probe cells (NAND2, NOR2, AOI21, a folded inverter and a CPAL buffer) outside the library and running signoff's abutment on them. Two TAPs in rows that share a rail, one or two sites apart, put their 0.90 wide ties 0.06 apart (Act.b) or merged their contacts into short bars (CntB.a1, CntB.b2). The library of INV_X1 and TAP alone never shows it, because every cell is three sites wide.
+     - high
+     - The tie is one site wide (0.48 x 0.30) with one contact, centred in the TAP, so ties of neighbouring rows either touch or keep a whole site minus 0.48. The generator refuses a tie width that would leave a gap under Act.b. This moves the row template's tie from 0.90 x 0.30 at 0.27 from the sides to 0.48 x 0.30 at 0.48 from the sides.
+     - ``tests/test_tap_rows.py`` runs the kit's DRC deck on TAPs stacked 0 to 3 sites apart in rows N and FS (it reports Act.b, CntB.a1 and CntB.b2 on the former TAP). Core tests on the tie width.
+     - Closed.
+   * - C2
+     - The same probe found cell Metal2 on the pin access rows, which are the only rows where the core puts Metal2. In the probe AOI21, Metal2 of other nets left input A1 one free access point.
+     - medium
+     - The generator counts, for every signal pin, the access points where a Via1 with its pads keeps its space to the cell's own metal, and refuses a cell that keeps fewer than two. The router itself does not yet keep Metal2 off other pins' access points, so such a cell fails to generate.
+     - Core test of the access count, with a case exactly at M2.b and one 5 nm closer.
+     - Open in part. The router's share stays on the pending list until a library cell needs Metal2 (CPAL cells, steps 3 to 10).
+   * - C3
+     - In the probe CPAL buffer, PHI was routed as an ordinary 0.16 wide signal. It had no 0.29 wide strap over y 2.20 to 4.52, so a Via1 could not land on PHI3's stripe.
+     - high
+     - None yet. The PHI strap and the PHI strips joined under OBS belong to CPAL_BUF.
+     - The PHI strap test that comes with CPAL_BUF.
+     - Not built yet. It belongs to CPAL_BUF (step 3, issue 4).
+   * - C4
+     - The placer orders each row alone and then searches the shift between rows. In the probe AOI21 no shift avoided a gate clash, so the pMOS row was placed beside the nMOS row (13 columns instead of 7), and the width depended on the device names. Above 14 fingers a row, the greedy order left a 16-finger CPAL buffer unroutable.
+     - medium
+     - The shift search now also tries the pMOS row turned round, which took the probe CPAL buffer from 21 to 19 columns. Ordering the rows together is not done yet.
+     - Core placer test with a pMOS row that lines up only when turned round.
+     - Open. It stays on the pending list until the CPAL cells with many fingers are built (steps 3 and 7).
 
 Probe of case R6-1
 ------------------

@@ -56,13 +56,19 @@ struct Builder {
     Coord width = rules.length("site_width") * sites;
     template_shapes(width);
     auto tie = rules.lengths("tie_size");
-    Coord inset = rules.length("tie_inset"), h = rules.length("height");
+    Coord h = rules.length("height"), site = rules.length("site_width");
     Coord enclosure = rules.rule("Cnt.c");
+    if (tie.size() != 2) throw Error("template.tie_size must be [x, y]");
+
+    // Ties of TAPs in rows that share a rail, a whole number of sites apart, touch or keep Act.b
+    if (tie[0] > site || (tie[0] < site && site - tie[0] < rules.rule("Act.b")))
+      throw Error("ties of neighbouring rows would crowd each other");
+    Coord x0 = (width - tie[0]) / 2;
+    if (x0 < rules.length("tie_inset") || x0 % rules.grid() != 0) throw Error("ties do not fit in cell " + spec.name);
     auto psd = rules.range("tap_psd_y");
     add("pSD", {0, psd.first, width, psd.second});
     for (Coord y : {Coord(0), h}) {
-      Box activ{inset, y - tie[1] / 2, inset + tie[0], y + tie[1] / 2};
-      if (activ.x1 > width - inset) throw Error("ties do not fit in cell " + spec.name);
+      Box activ{x0, y - tie[1] / 2, x0 + tie[0], y + tie[1] / 2};
       add("Activ", activ);
       contacts(activ.x0 + enclosure, activ.x1 - enclosure, activ.y0 + enclosure, activ.y1 - enclosure, true);
     }
@@ -215,6 +221,35 @@ void Builder::extend_straps(std::vector<Rect>& fixed) {
 
 }  // namespace
 
+int free_access_points(const Shapes& shapes, const std::string& pin, const Rules& rules) {
+  Coord pitch = rules.length("metal2_pitch"), offset = rules.length("metal2_offset");
+  Coord h = rules.rule("V1.a") / 2;
+  auto space = [&](const Rect& r) {
+    return r.layer == "Via1" ? rules.rule("V1.b") : r.layer == "Metal2" ? rules.rule("M2.b") : rules.rule("M1.b");
+  };
+  int free = 0;
+  for (Coord x = offset; x < shapes.width; x += pitch)
+    for (Coord y : rules.lengths("access_y")) {
+      bool on_pin = false;
+      for (const auto& r : shapes.rects)
+        if (r.layer == "Metal1" && r.net == pin && r.box.contains(x, y)) on_pin = true;
+      if (!on_pin) continue;
+
+      // Pads of the landing: Metal1 with its end caps across, Metal2 with its end caps along the track
+      Box via{x - h, y - h, x + h, y + h};
+      Box m1{x - h - rules.rule("V1.c1"), y - h - rules.rule("V1.c"), x + h + rules.rule("V1.c1"), y + h + rules.rule("V1.c")};
+      Box m2{x - h - rules.rule("M2.c"), y - h - rules.rule("M2.c1"), x + h + rules.rule("M2.c"), y + h + rules.rule("M2.c1")};
+      bool clear = true;
+      for (const auto& r : shapes.rects) {
+        const Box* pad = r.layer == "Metal1" ? &m1 : r.layer == "Metal2" ? &m2 : r.layer == "Via1" ? &via : nullptr;
+        if (!pad || (r.net == pin && r.box.overlaps(*pad))) continue;
+        if (gap_squared(*pad, r.box) < double(space(r)) * double(space(r))) clear = false;
+      }
+      free += clear;
+    }
+  return free;
+}
+
 Shapes generate(const CellSpec& spec, const Rules& rules) {
   Builder b{spec, rules, {}};
   b.out.name = spec.name;
@@ -259,6 +294,11 @@ Shapes generate(const CellSpec& spec, const Rules& rules) {
     b.out.labels.push_back({"Metal1_text", lx, ly, net});
   }
   for (auto& r : extra) b.out.rects.push_back(r);
+
+  // Every signal pin keeps two access points that the block router can land on
+  for (const auto& pin : spec.pins)
+    if ((pin.use == "signal" || pin.use == "clock") && free_access_points(b.out, pin.name, rules) < 2)
+      throw Error("pin " + pin.name + " keeps fewer than two free access points");
 
   // Join straight runs of one net into single rectangles
   for (bool changed = true; changed;) {

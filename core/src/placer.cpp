@@ -207,28 +207,37 @@ Placement place(const CellSpec& spec, const Rules& rules) {
   pl.nmos = order_row(make_fingers(spec, rules, false), false, rules);
   pl.pmos = order_row(make_fingers(spec, rules, true), true, rules);
 
-  // Choose the pMOS shift: most shared gate columns, then narrowest, then smallest shift
+  // Choose the pMOS row's direction and shift: most shared gate columns, then narrowest,
+  // then as ordered, then smallest shift
   int ln = int(pl.nmos.columns.size()), lp = int(pl.pmos.columns.size());
   int best_shift = 0, best_aligned = -1, best_width = INT_MAX;
-  for (int d = 0; d <= ln + lp; ++d)
-    for (int shift : {d, -d}) {
-      if (d == 0 && shift != d) continue;
-      if (gates_clash(pl.nmos, pl.pmos, shift, rules)) continue;
-      int aligned = 0;
-      for (int j = 0; j < lp; ++j) {
-        int i = j + shift;
-        if (i < 0 || i >= ln) continue;
-        const auto& a = pl.nmos.columns[i];
-        const auto& b = pl.pmos.columns[j];
-        if (a.kind == ColumnKind::Gate && b.kind == ColumnKind::Gate && a.net == b.net) ++aligned;
+  bool best_reversed = false;
+  Row reversed = pl.pmos;
+  std::reverse(reversed.columns.begin(), reversed.columns.end());
+  for (bool flip : {false, true}) {
+    const Row& p = flip ? reversed : pl.pmos;
+    for (int d = 0; d <= ln + lp; ++d)
+      for (int shift : {d, -d}) {
+        if (d == 0 && shift != d) continue;
+        if (gates_clash(pl.nmos, p, shift, rules)) continue;
+        int aligned = 0;
+        for (int j = 0; j < lp; ++j) {
+          int i = j + shift;
+          if (i < 0 || i >= ln) continue;
+          const auto& a = pl.nmos.columns[i];
+          const auto& b = p.columns[j];
+          if (a.kind == ColumnKind::Gate && b.kind == ColumnKind::Gate && a.net == b.net) ++aligned;
+        }
+        int width = std::max(ln, lp + shift) - std::min(0, shift);
+        if (aligned > best_aligned || (aligned == best_aligned && width < best_width)) {
+          best_aligned = aligned;
+          best_width = width;
+          best_shift = shift;
+          best_reversed = flip;
+        }
       }
-      int width = std::max(ln, lp + shift) - std::min(0, shift);
-      if (aligned > best_aligned || (aligned == best_aligned && width < best_width)) {
-        best_aligned = aligned;
-        best_width = width;
-        best_shift = shift;
-      }
-    }
+  }
+  if (best_reversed) pl.pmos = reversed;
   if (best_shift >= 0) shift_row(pl.pmos, best_shift);
   else shift_row(pl.nmos, -best_shift);
   pl.columns = int(std::max(pl.nmos.columns.size(), pl.pmos.columns.size()));

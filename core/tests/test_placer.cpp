@@ -125,3 +125,20 @@ TEST_CASE("gates of different nets never share a column or crowd the contact row
     }
   }
 }
+
+TEST_CASE("the pMOS row is turned round when that lines up more gates") {
+  auto rules = project_rules();
+  std::vector<Dev> devices = {{"MA", "n1", "g0", "VSS"}, {"MB", "Y", "g1", "n1"}};
+  auto text = cell_text(devices, {"n1", "n2", "g0", "g1"});
+  text += "[[device]]\nname = \"PA\"\ntype = \"sg13_hv_pmos\"\nw = 0.5\nl = 0.4\ndrain = \"n2\"\ngate = \"g1\"\nsource = \"VDD\"\n";
+  text += "[[device]]\nname = \"PB\"\ntype = \"sg13_hv_pmos\"\nw = 0.5\nl = 0.4\ndrain = \"Y\"\ngate = \"g0\"\nsource = \"n2\"\n";
+  auto pl = oxtrel::place(oxtrel::parse_cell(text, "t", rules), rules);
+  int aligned = 0;
+  for (int c = 0; c < pl.columns; ++c) {
+    const auto& n = pl.nmos.columns[size_t(c)];
+    const auto& p = pl.pmos.columns[size_t(c)];
+    if (n.kind == oxtrel::ColumnKind::Gate && p.kind == oxtrel::ColumnKind::Gate && n.net == p.net) ++aligned;
+  }
+  CHECK(aligned == 2);
+  CHECK(pl.columns == 5);
+}

@@ -49,19 +49,28 @@ TEST_CASE("cells fill whole sites of the template height") {
 }
 
 TEST_CASE("ties that no longer fit are refused") {
-  auto wide = oxtrel::Rules::parse(replaced(rules_text(), "tie_inset = 0.27", "tie_inset = 0.275"), "w.toml");
-  REQUIRE_THROWS_WITH(build("TAP", wide), ContainsSubstring("ties do not fit"));
+  auto far = oxtrel::Rules::parse(replaced(rules_text(), "tie_inset = 0.27", "tie_inset = 0.485"), "f.toml");
+  REQUIRE_THROWS_WITH(build("TAP", far), ContainsSubstring("ties do not fit"));
 }
 
-TEST_CASE("raising the tie inset moves both ties") {
+TEST_CASE("ties that would crowd the ties of a neighbouring row are refused") {
+  auto text = rules_text();
+  for (const char* width : {"0.30", "0.485"}) {
+    auto bad = oxtrel::Rules::parse(replaced(text, "tie_size = [0.48, 0.30]", std::string("tie_size = [") + width + ", 0.30]"), "c.toml");
+    REQUIRE_THROWS_WITH(build("TAP", bad), ContainsSubstring("crowd"));
+  }
+  auto narrow = oxtrel::Rules::parse(replaced(text, "tie_size = [0.48, 0.30]", "tie_size = [0.27, 0.30]"), "n.toml");
+  CHECK_NOTHROW(build("TAP", narrow));
+}
+
+TEST_CASE("a wider TAP moves its ties to its new centre") {
   auto rules = project_rules();
-  auto text = replaced(rules_text(), "tie_inset = 0.27", "tie_inset = 0.32");
-  auto moved = oxtrel::Rules::parse(replaced(text, "tie_size = [0.90, 0.30]", "tie_size = [0.80, 0.30]"), "t.toml");
+  auto moved = oxtrel::Rules::parse(replaced(rules_text(), "tap_sites = 3", "tap_sites = 5"), "t.toml");
   auto before = boxes(build("TAP", rules), "Activ", 8000);
   auto after = boxes(build("TAP", moved), "Activ", 8000);
   REQUIRE(before.size() == 2);
   REQUIRE(after.size() == 2);
-  for (size_t k = 0; k < 2; ++k) CHECK(after[k].x0 == before[k].x0 + 50);
+  for (size_t k = 0; k < 2; ++k) CHECK(after[k].x0 == before[k].x0 + 480);
 }
 
 TEST_CASE("the LEF names its generator, the site and every pin") {
@@ -83,4 +92,28 @@ TEST_CASE("every signal pin covers two access points") {
           if (r.layer == "Metal1" && r.net == pin && r.box.contains(x, y)) { ++covered; break; }
     CHECK(covered >= 2);
   }
+}
+
+TEST_CASE("cell Metal2 over a pin's access points takes them away") {
+  auto rules = project_rules();
+  oxtrel::Shapes s;
+  s.width = 1440;
+  s.height = 6720;
+  s.rects.push_back({"Metal1", {640, 760, 800, 1760}, "A"});  // covers 0.84, 1.26 and 1.68 at x = 0.72
+  CHECK(oxtrel::free_access_points(s, "A", rules) == 3);
+  s.rects.push_back({"Metal2", {100, 1580, 1340, 1780}, "B"});  // over 1.68
+  CHECK(oxtrel::free_access_points(s, "A", rules) == 1);
+  s.rects.pop_back();
+  s.rects.push_back({"Metal2", {100, 2035, 1340, 2235}, "B"});  // exactly M2.b from the pad at 1.68
+  CHECK(oxtrel::free_access_points(s, "A", rules) == 3);
+  s.rects.pop_back();
+  s.rects.push_back({"Metal2", {100, 2030, 1340, 2230}, "B"});  // 5 nm closer
+  CHECK(oxtrel::free_access_points(s, "A", rules) == 2);
+}
+
+TEST_CASE("the inverter keeps its access points free") {
+  auto rules = project_rules();
+  auto s = build("INV_X1", rules);
+  CHECK(oxtrel::free_access_points(s, "A", rules) >= 2);
+  CHECK(oxtrel::free_access_points(s, "Y", rules) >= 2);
 }

@@ -11,6 +11,9 @@ namespace oxtrel {
 
 Shapes generate(const CellSpec& spec, const Rules& rules);
 
+// Access points of a pin where a block router can still land a Via1 with its pads
+int free_access_points(const Shapes& shapes, const std::string& pin, const Rules& rules);
+
 std::string write_gds(const Shapes& shapes, const Rules& rules);
 std::string write_lef(const Shapes& shapes, const Rules& rules, const std::string& origin);
 std::string write_site_lef(const Rules& rules);

@@ -78,7 +78,7 @@ class Router {
     std::vector<int> nodes;
     std::vector<std::pair<int, int>> edges;
   };
-  NetRoute route_net(int net, double present, const std::vector<int>& order_hint);
+  NetRoute route_net(int net, double present);
   bool has_access(int net, const NetRoute& route) const;
 };
 
@@ -232,7 +232,7 @@ bool Router::has_access(int net, const NetRoute& route) const {
   return false;
 }
 
-Router::NetRoute Router::route_net(int net, double present, const std::vector<int>&) {
+Router::NetRoute Router::route_net(int net, double present) {
   NetRoute out;
   const auto& groups = groups_[size_t(net)];
   std::vector<char> in_tree(size_t(grid_.size()), 0);
@@ -388,7 +388,7 @@ RouteResult Router::run() {
   for (int it = 1; it <= limit && !clean; ++it) {
     for (int net : order) {
       for (int v : routes[size_t(net)].nodes) --occupancy_[size_t(v)];
-      routes[size_t(net)] = route_net(net, present, order);
+      routes[size_t(net)] = route_net(net, present);
       for (int v : routes[size_t(net)].nodes) ++occupancy_[size_t(v)];
     }
     clean = true;

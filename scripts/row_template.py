@@ -12,7 +12,7 @@ LABELS = {
     "phase_stripe_width": "Phase stripe width", "phi_pin_y": "PHI strap", "phi_pin_width": "PHI strap width",
     "access_y": "Pin access rows", "metal1_pitch": "Metal1 track pitch", "metal2_pitch": "Metal2 track pitch",
     "metal2_offset": "First Metal2 track", "metal2_row_step": "Cell Metal2 rows",
-    "tap_sites": "TAP width", "tie_size": "Tie Activ", "tie_inset": "Tie inset",
+    "tap_sites": "TAP width", "tie_size": "Tie Activ", "tie_inset": "Least tie inset",
     "tap_spacing_max": "Tap spacing", "cell_width_max": "Widest cell",
 }
 

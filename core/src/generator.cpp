@@ -60,11 +60,13 @@ struct Builder {
     Coord enclosure = rules.rule("Cnt.c");
     if (tie.size() != 2) throw Error("template.tie_size must be [x, y]");
 
-    // Ties of TAPs in rows that share a rail, a whole number of sites apart, touch or keep Act.b
-    if (tie[0] > site || (tie[0] < site && site - tie[0] < rules.rule("Act.b")))
-      throw Error("ties of neighbouring rows would crowd each other");
+    // Ties of TAPs in rows that share a rail, a whole number of sites apart, coincide, abut or keep Act.b
     Coord x0 = (width - tie[0]) / 2;
-    if (x0 < rules.length("tie_inset") || x0 % rules.grid() != 0) throw Error("ties do not fit in cell " + spec.name);
+    if (tie[0] > site || (tie[0] < site && site - tie[0] < rules.rule("Act.b")) || x0 % site != 0)
+      throw Error("ties of neighbouring rows would crowd each other");
+    if (double(tie[0]) * double(tie[1]) < rules.area_rule("Act.d") * double(rules.dbu_per_um() * rules.dbu_per_um()))
+      throw Error("ties are under the minimum Activ area");
+    if (x0 < rules.length("tie_inset")) throw Error("ties do not fit in cell " + spec.name);
     auto psd = rules.range("tap_psd_y");
     add("pSD", {0, psd.first, width, psd.second});
     for (Coord y : {Coord(0), h}) {

@@ -60,7 +60,17 @@ TEST_CASE("ties that would crowd the ties of a neighbouring row are refused") {
     REQUIRE_THROWS_WITH(build("TAP", bad), ContainsSubstring("crowd"));
   }
   auto narrow = oxtrel::Rules::parse(replaced(text, "tie_size = [0.48, 0.30]", "tie_size = [0.27, 0.30]"), "n.toml");
-  CHECK_NOTHROW(build("TAP", narrow));
+  REQUIRE_THROWS_WITH(build("TAP", narrow), ContainsSubstring("crowd"));
+  auto even = oxtrel::Rules::parse(replaced(text, "tap_sites = 3", "tap_sites = 4"), "e.toml");
+  REQUIRE_THROWS_WITH(build("TAP", even), ContainsSubstring("crowd"));
+}
+
+TEST_CASE("ties under the minimum Activ area are refused, ties at it pass") {
+  auto text = rules_text();
+  auto small = oxtrel::Rules::parse(replaced(text, "tie_size = [0.48, 0.30]", "tie_size = [0.48, 0.25]"), "s.toml");
+  REQUIRE_THROWS_WITH(build("TAP", small), ContainsSubstring("minimum Activ area"));
+  auto at = oxtrel::Rules::parse(replaced(text, "\"Act.d\" = { value = 0.122,", "\"Act.d\" = { value = 0.144,"), "a.toml");
+  CHECK_NOTHROW(build("TAP", at));
 }
 
 TEST_CASE("a wider TAP moves its ties to its new centre") {

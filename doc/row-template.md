@@ -30,8 +30,8 @@ and [LR] is the kit's "SG13G2 Layout Rules" (Rev. 0.4).
 | First Metal2 track | 0.24 | Half a pitch, so that tracks sit in the middle of each site. |
 | Cell Metal2 rows | every 2 tracks | Cell Metal2 uses every second Metal1 track, so that Via1 pads with their 0.05 (M2.c1, [LR §5.17]) end caps keep 0.21 (M2.b, [LR §5.17]). |
 | TAP width | 3 sites | Three sites hold both ties. |
-| Tie Activ | 0.48 x 0.30 | One site wide, with one contact and 0.05 (Cnt.c, [LR §8.1.2]) enclosure. TAPs in rows that share a rail may sit any number of sites apart, so their ties either touch or keep at least one site minus this width, which is more than 0.21 (Act.b, [LR §5.5]). A wider tie left gaps under 0.21 (Act.b, [LR §5.5]) and contacts that merged into bars. |
-| Tie inset | 0.27 | At least 0.27 (TGO.a, [LR §5.7]), so that the ThickGateOx of a TAP at a row end reaches far enough past the tie. |
+| Tie Activ | 0.48 x 0.30 | One site wide, on a site, with one contact and 0.05 (Cnt.c, [LR §8.1.2]) enclosure. TAPs in rows that share a rail sit a whole number of sites apart, so their ties coincide, abut or keep at least one site. A 0.90 wide tie left gaps under 0.21 (Act.b, [LR §5.5]) and contacts that merged into bars. |
+| Least tie inset | 0.27 | Least distance from a tie to the TAP's side, 0.27 (TGO.a, [LR §5.7]), so that the ThickGateOx of a TAP at a row end reaches far enough past the tie. The one-site tie of a three-site TAP sits 0.48 from each side. |
 | Tap spacing | 18.00 | Every Activ lies within this distance of a tie, under the 20.00 (LU.a, [LR §7.2.2]) and 20.00 (LU.b, [LR §7.2.2]) limits. |
 | Widest cell | 30.00 | No cell is wider, so that the tap spacing can be kept. |
 

@@ -37,19 +37,24 @@ def read_layout(gds):
     return layout
 
 
+def layer_index(layout, layer):
+    """Return the layout's index of a named layer, or None where it has none."""
+    index = layout.find_layer(kdb.LayerInfo(*LAYERS[layer]))
+    return None if index is None or index < 0 else index
+
+
 def layer_region(layout, layer):
     """Return every shape of a layer in the top cell, flattened and in dbu."""
-    index = layout.find_layer(kdb.LayerInfo(*LAYERS[layer]))
-    top = layout.top_cell()
-    if index is None or index < 0:
+    index = layer_index(layout, layer)
+    if index is None:
         return kdb.Region()
-    return kdb.Region(top.begin_shapes_rec(index))
+    return kdb.Region(layout.top_cell().begin_shapes_rec(index))
 
 
 def labels(layout, layer="Metal1_text"):
     """Return (text, point) for every label of a layer in the top cell."""
-    index = layout.find_layer(kdb.LayerInfo(*LAYERS[layer]))
-    if index is None or index < 0:
+    index = layer_index(layout, layer)
+    if index is None:
         return []
     found = []
     shapes = layout.top_cell().begin_shapes_rec(index)

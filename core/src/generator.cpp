@@ -111,9 +111,12 @@ void Builder::logic_cell() {
       gy - pad - nband.second < rules.rule("Gat.d") || pband.first - gy - pad < rules.rule("Gat.d"))
     throw Error("gate contacts do not fit between the bands");
 
+  // Rails go to the router with the other fixed Metal1 and come back with it
   std::vector<Rect> fixed;
   for (const auto& r : out.rects)
     if (r.layer == "Metal1") fixed.push_back(r);
+  out.rects.erase(std::remove_if(out.rects.begin(), out.rects.end(), [](const Rect& r) { return r.layer == "Metal1"; }),
+                  out.rects.end());
 
   for (const Row* row : {&pl.nmos, &pl.pmos}) {
     bool p = row->pmos;
@@ -128,8 +131,6 @@ void Builder::logic_cell() {
       if (col.kind == ColumnKind::Gate) {
         const Finger& f = row->fingers[size_t(col.finger)];
         auto [y0, y1] = y_range(f.w);
-        if (f.w > (p ? pband.second - pband.first : nband.second - nband.first))
-          throw Error("device " + f.name + " is too wide for its band");
         // Diffusion from the contact column on each side
         int gate_columns = 1;
         while (c - gate_columns >= 0 && row->columns[size_t(c - gate_columns)].kind == ColumnKind::Diffusion &&
@@ -189,12 +190,7 @@ void Builder::logic_cell() {
     if (!seen.count(pin)) throw Error("pin " + pin + " reaches no device");
   RouteResult routed = route(problem, rules);
 
-  for (const auto& f : fixed)
-    if (std::find_if(out.rects.begin(), out.rects.end(), [&](const Rect& r) {
-          return r.layer == f.layer && r.net == f.net && r.box.x0 == f.box.x0 && r.box.y0 == f.box.y0 &&
-                 r.box.x1 == f.box.x1 && r.box.y1 == f.box.y1;
-        }) == out.rects.end())
-      out.rects.push_back(f);
+  for (const auto& f : fixed) out.rects.push_back(f);
   for (const auto& r : routed.rects) out.rects.push_back(r);
   fix_area_and_notches(out.rects, width, rules);
 }
@@ -225,7 +221,6 @@ void Builder::extend_straps(std::vector<Rect>& fixed) {
 
 int free_access_points(const Shapes& shapes, const std::string& pin, const Rules& rules) {
   Coord pitch = rules.length("metal2_pitch"), offset = rules.length("metal2_offset");
-  Coord h = rules.rule("V1.a") / 2;
   auto space = [&](const Rect& r) {
     return r.layer == "Via1" ? rules.rule("V1.b") : r.layer == "Metal2" ? rules.rule("M2.b") : rules.rule("M1.b");
   };
@@ -238,9 +233,7 @@ int free_access_points(const Shapes& shapes, const std::string& pin, const Rules
       if (!on_pin) continue;
 
       // Pads of the landing: Metal1 with its end caps across, Metal2 with its end caps along the track
-      Box via{x - h, y - h, x + h, y + h};
-      Box m1{x - h - rules.rule("V1.c1"), y - h - rules.rule("V1.c"), x + h + rules.rule("V1.c1"), y + h + rules.rule("V1.c")};
-      Box m2{x - h - rules.rule("M2.c"), y - h - rules.rule("M2.c1"), x + h + rules.rule("M2.c"), y + h + rules.rule("M2.c1")};
+      Box via = via_cut(x, y, rules), m1 = via_pad("Metal1", x, y, rules), m2 = via_pad("Metal2", x, y, rules);
       bool clear = true;
       for (const auto& r : shapes.rects) {
         const Box* pad = r.layer == "Metal1" ? &m1 : r.layer == "Metal2" ? &m2 : r.layer == "Via1" ? &via : nullptr;
@@ -329,10 +322,7 @@ Shapes generate(const CellSpec& spec, const Rules& rules) {
     if (a.box.y1 != c.box.y1) return a.box.y1 < c.box.y1;
     return a.net < c.net;
   });
-  b.out.rects.erase(std::unique(b.out.rects.begin(), b.out.rects.end(), [](const Rect& a, const Rect& c) {
-                      return a.layer == c.layer && a.net == c.net && a.box.x0 == c.box.x0 && a.box.y0 == c.box.y0 &&
-                             a.box.x1 == c.box.x1 && a.box.y1 == c.box.y1;
-                    }), b.out.rects.end());
+  b.out.rects.erase(std::unique(b.out.rects.begin(), b.out.rects.end()), b.out.rects.end());
   return b.out;
 }
 

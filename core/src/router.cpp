@@ -63,6 +63,7 @@ class Router {
   std::vector<double> history_;
   std::vector<int> occupancy_;
   Coord hw1_ = 0, hw2_ = 0;
+  std::pair<Coord, Coord> keepout_;
 
   void build_grid();
   Box wire_box(int v) const;
@@ -92,6 +93,7 @@ void Router::build_grid() {
   for (int j = 0; j < grid_.tracks; ++j) grid_.y.push_back(tpitch * j);
   hw1_ = rules_.rule("M1.a") / 2;
   hw2_ = rules_.rule("M2.a") / 2;
+  keepout_ = phase_keepout(rules_);
 }
 
 Box Router::wire_box(int v) const {
@@ -101,12 +103,7 @@ Box Router::wire_box(int v) const {
 }
 
 Box Router::via_box(int v) const {
-  Coord x = grid_.x[grid_.column(v)], y = grid_.y[grid_.track(v)];
-  Coord h = rules_.rule("V1.a") / 2;
-  if (grid_.layer(v) == M1) return {x - h - rules_.rule("V1.c1"), y - h - rules_.rule("V1.c"),
-                                    x + h + rules_.rule("V1.c1"), y + h + rules_.rule("V1.c")};
-  return {x - h - rules_.rule("M2.c"), y - h - rules_.rule("M2.c1"), x + h + rules_.rule("M2.c"),
-          y + h + rules_.rule("M2.c1")};
+  return via_pad(grid_.layer(v) == M1 ? "Metal1" : "Metal2", grid_.x[grid_.column(v)], grid_.y[grid_.track(v)], rules_);
 }
 
 Box Router::edge_box(int u, int v) const {
@@ -120,13 +117,7 @@ bool Router::box_ok(int net, const Box& box, int layer, bool connects) const {
   const char* name = layer == M1 ? "Metal1" : "Metal2";
   Coord margin = layer == M1 ? rules_.rule("M1.b") / 2 : rules_.rule("M2.b") / 2;
   if (box.x0 < margin || box.x1 > problem_.width - margin) return false;
-  if (layer == M2) {
-    auto tracks = rules_.lengths("phase_tracks");
-    Coord keep = rules_.length("phase_stripe_width") / 2 + rules_.rule("M2.b");
-    Coord lo = *std::min_element(tracks.begin(), tracks.end()) - keep;
-    Coord hi = *std::max_element(tracks.begin(), tracks.end()) + keep;
-    if (box.y1 > lo && box.y0 < hi) return false;
-  }
+  if (layer == M2 && box.y1 > keepout_.first && box.y0 < keepout_.second) return false;
   for (const auto& f : problem_.fixed) {
     if (f.layer != name) continue;
     bool same = net_id_.at(f.net) == net;
@@ -412,7 +403,6 @@ RouteResult Router::run() {
   }
 
   // Draw wires and vias
-  Coord hv = rules_.rule("V1.a") / 2;
   for (int net : order) {
     const std::string& name = net_name_[size_t(net)];
     for (const auto& [u, v] : routes[size_t(net)].edges) {
@@ -421,7 +411,7 @@ RouteResult Router::run() {
       } else {
         int lower = grid_.layer(u) == M1 ? u : v, upper = lower == u ? v : u;
         Coord x = grid_.x[grid_.column(u)], y = grid_.y[grid_.track(u)];
-        result.rects.push_back({"Via1", {x - hv, y - hv, x + hv, y + hv}, name});
+        result.rects.push_back({"Via1", via_cut(x, y, rules_), name});
         result.rects.push_back({"Metal1", via_box(lower), name});
         result.rects.push_back({"Metal2", via_box(upper), name});
       }
@@ -454,6 +444,24 @@ double union_area(const std::vector<Box>& boxes) {
 
 }  // namespace
 
+Box via_cut(Coord x, Coord y, const Rules& rules) {
+  Coord h = rules.rule("V1.a") / 2;
+  return {x - h, y - h, x + h, y + h};
+}
+
+Box via_pad(const std::string& layer, Coord x, Coord y, const Rules& rules) {
+  Coord h = rules.rule("V1.a") / 2;
+  if (layer == "Metal1")
+    return {x - h - rules.rule("V1.c1"), y - h - rules.rule("V1.c"), x + h + rules.rule("V1.c1"), y + h + rules.rule("V1.c")};
+  return {x - h - rules.rule("M2.c"), y - h - rules.rule("M2.c1"), x + h + rules.rule("M2.c"), y + h + rules.rule("M2.c1")};
+}
+
+std::pair<Coord, Coord> phase_keepout(const Rules& rules) {
+  auto tracks = rules.lengths("phase_tracks");
+  Coord keep = rules.length("phase_stripe_width") / 2 + rules.rule("M2.b");
+  return {*std::min_element(tracks.begin(), tracks.end()) - keep, *std::max_element(tracks.begin(), tracks.end()) + keep};
+}
+
 RouteResult route(const RouteProblem& problem, const Rules& rules) {
   Router router(problem, rules);
   return router.run();
@@ -466,6 +474,7 @@ void fix_area_and_notches(std::vector<Rect>& rects, Coord width, const Rules& ru
     Coord space = rules.rule(m1 ? "M1.b" : "M2.b");
     Coord grid = rules.grid();
     Coord margin = space / 2;
+    auto keepout = phase_keepout(rules);
 
     // Pieces: same net, same layer, touching
     std::vector<size_t> index;
@@ -544,13 +553,7 @@ void fix_area_and_notches(std::vector<Rect>& rects, Coord width, const Rules& ru
         }
         for (const auto& t : tries) {
           if (!clear_of_others(t, net, members)) continue;
-          if (!m1) {
-            auto tracks = rules.lengths("phase_tracks");
-            Coord keep = rules.length("phase_stripe_width") / 2 + rules.rule("M2.b");
-            Coord lo = *std::min_element(tracks.begin(), tracks.end()) - keep;
-            Coord hi = *std::max_element(tracks.begin(), tracks.end()) + keep;
-            if (t.y1 > lo && t.y0 < hi) continue;
-          }
+          if (!m1 && t.y1 > keepout.first && t.y0 < keepout.second) continue;
           rects[k].box = t;
           done = true;
           break;

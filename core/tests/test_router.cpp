@@ -9,10 +9,16 @@ using Catch::Matchers::ContainsSubstring;
 
 namespace {
 
-oxtrel::RouteProblem two_straps(bool walled) {
+// A three-site cell of the template height with nothing drawn yet
+oxtrel::RouteProblem empty_cell() {
   oxtrel::RouteProblem p;
   p.width = 1440;
   p.height = 6720;
+  return p;
+}
+
+oxtrel::RouteProblem two_straps(bool walled) {
+  auto p = empty_cell();
   p.fixed.push_back({"Metal1", {160, 1000, 320, 2000}, "B"});
   p.fixed.push_back({"Metal1", {1120, 1000, 1280, 2000}, "B"});
   if (walled) {
@@ -36,7 +42,7 @@ TEST_CASE("a net that cannot be routed fails with its name") {
 }
 
 TEST_CASE("a pin net reaches two neighbouring access points") {
-  auto p = two_straps(false);
+  auto p = empty_cell();
   p.fixed = {{"Metal1", {640, 3230, 800, 3490}, "A"}};
   p.nets = {"A"};
   p.pin_nets = {"A"};
@@ -51,9 +57,7 @@ TEST_CASE("a pin net reaches two neighbouring access points") {
 }
 
 TEST_CASE("two nets fight for one column and are negotiated apart") {
-  oxtrel::RouteProblem p;
-  p.width = 1440;
-  p.height = 6720;
+  auto p = empty_cell();
   p.fixed.push_back({"Metal1", {640, 600, 800, 1300}, "P"});
   p.fixed.push_back({"Metal1", {640, 5000, 800, 5900}, "P"});
   p.fixed.push_back({"Metal1", {160, 3230, 320, 3490}, "Q"});
@@ -126,9 +130,7 @@ TEST_CASE("two nets at exactly their space are left alone") {
 }
 
 TEST_CASE("a crossing goes over on Metal2 outside the phase keep-out") {
-  oxtrel::RouteProblem p;
-  p.width = 1440;
-  p.height = 6720;
+  auto p = empty_cell();
   p.fixed.push_back({"Metal1", {160, 3000, 320, 3700}, "B"});
   p.fixed.push_back({"Metal1", {1120, 3000, 1280, 3700}, "B"});
   p.fixed.push_back({"Metal1", {600, -300, 840, 7000}, "W"});

@@ -28,12 +28,11 @@ std::vector<oxtrel::Box> boxes(const oxtrel::Shapes& s, const std::string& layer
 
 }  // namespace
 
-TEST_CASE("identical input gives identical GDS bytes") {
+// Byte-identical output of two runs is tested end to end in tests/test_gds.py
+TEST_CASE("the GDS stream opens with a version 600 header") {
   auto rules = project_rules();
   for (const char* cell : {"INV_X1", "TAP"}) {
     auto a = oxtrel::write_gds(build(cell, rules), rules);
-    auto b = oxtrel::write_gds(build(cell, rules), rules);
-    CHECK(a == b);
     REQUIRE(a.size() > 6);
     CHECK(a.substr(0, 6) == std::string("\x00\x06\x00\x02\x02\x58", 6));
   }

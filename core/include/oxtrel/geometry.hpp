@@ -23,6 +23,7 @@ struct Box {
   bool touches(const Box& o) const { return x0 <= o.x1 && o.x0 <= x1 && y0 <= o.y1 && o.y0 <= y1; }
   bool contains(Coord x, Coord y) const { return x0 <= x && x <= x1 && y0 <= y && y <= y1; }
   Box grown(Coord d) const { return {x0 - d, y0 - d, x1 + d, y1 + d}; }
+  bool operator==(const Box& o) const { return x0 == o.x0 && y0 == o.y0 && x1 == o.x1 && y1 == o.y1; }
 };
 
 // Euclidean gap between two boxes, squared; 0 when they touch or overlap
@@ -36,6 +37,7 @@ struct Rect {
   std::string layer;  // layer name of the rules file
   Box box;
   std::string net;    // empty for implants, wells and markers
+  bool operator==(const Rect& o) const { return layer == o.layer && box == o.box && net == o.net; }
 };
 
 struct Label {

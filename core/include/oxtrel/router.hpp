@@ -25,6 +25,13 @@ struct RouteResult {
 
 RouteResult route(const RouteProblem& problem, const Rules& rules);
 
+// Via1 with its pads at a point: Metal1 with end caps across the track, Metal2 along it
+Box via_cut(Coord x, Coord y, const Rules& rules);
+Box via_pad(const std::string& layer, Coord x, Coord y, const Rules& rules);
+
+// Band of y that cell Metal2 keeps out of, for the phase stripes
+std::pair<Coord, Coord> phase_keepout(const Rules& rules);
+
 // Adds Metal1 and Metal2 where a piece is under the minimum area; fills same-net notches
 void fix_area_and_notches(std::vector<Rect>& rects, Coord width, const Rules& rules);
 

@@ -5,17 +5,31 @@ SHELL := /bin/bash
 .NOTPARALLEL:
 .DEFAULT_GOAL := all
 
-PYTHON_EXE ?= /opt/eda/bin/python3
+# Tools and kits come from the environment
+ifeq ($(strip $(PYTHON_EXE)),)
+$(error PYTHON_EXE is unset: point it at a Python 3 that has the klayout module)
+endif
+ifeq ($(strip $(PDK_ROOT)),)
+$(error PDK_ROOT is unset: point it at the folder that holds ihp-sg13g2)
+endif
+ifeq ($(strip $(FLOW_HOME)),)
+$(error FLOW_HOME is unset: point it at OpenROAD-flow-scripts' flow folder)
+endif
+export PYTHON_EXE PDK_ROOT FLOW_HOME
+
 APT_PACKAGES := cmake g++ pkg-config libtomlplusplus-dev catch2 valgrind
 PIP_PACKAGES := pytest
 JOBS := $(shell nproc)
 
 RULES := rules/sg13g2_hv.toml
 OXTREL := build/core/oxtrel
-CELLS := $(foreach dir,$(wildcard cells/*/),$(if $(wildcard $(dir)$(notdir $(dir:/=)).cell),$(notdir $(dir:/=))))
+SIGNOFF_CONFIG := signoff/oxtrel.toml
+ALL_CELLS := $(foreach dir,$(wildcard cells/*/),$(if $(wildcard $(dir)$(notdir $(dir:/=)).cell),$(notdir $(dir:/=))))
+CELLS ?= $(ALL_CELLS)
 BENCH_CELLS := INV_X1 TAP
+PHASES := install core cells views block unit signoff
 
-.PHONY: all install core cells lef test unit signoff bench clean
+.PHONY: all install core cells lef views test unit signoff bench clean
 
 all: install core cells
 
@@ -43,10 +57,10 @@ core: install
 
 # Generate every cell and the site from a clean folder
 cells: core
-	@[ -n "$(CELLS)" ] || { echo "cells: no cells/NAME/NAME.cell found"; exit 1; }
+	@[ -n "$(ALL_CELLS)" ] || { echo "cells: no cells/NAME/NAME.cell found"; exit 1; }
 	@rm -rf build/gds build/lef
 	@mkdir -p build/gds build/lef
-	@for cell in $(CELLS); do \
+	@for cell in $(ALL_CELLS); do \
 	  $(OXTREL) cell --rules $(RULES) cells/$$cell/$$cell.cell \
 	    --gds build/gds/$$cell.gds --lef build/lef/$$cell.lef; \
 	done
@@ -61,11 +75,19 @@ lef: cells
 	cp build/lef/*.lef lef/
 	cp build/doc/row-template.md doc/row-template.md
 
+# Extraction, Liberty, Verilog and datasheets, each from its own fragment
+include char/char.mk
+include scripts/views.mk
+include block/block.mk
+
+# Every view that is built from the layouts, into build/
+views: cells extract liberty verilog-built datasheets-built
+
 # Every phase in turn, with its time in build/phases.txt
 test:
 	@mkdir -p build
 	@rm -f build/phases.txt
-	@for phase in install core cells unit signoff; do \
+	@for phase in $(PHASES); do \
 	  begin=$$(date +%s); \
 	  $(MAKE) --no-print-directory $$phase || exit $$?; \
 	  printf '%-8s %5d s\n' $$phase $$(( $$(date +%s) - begin )) | tee -a build/phases.txt; \
@@ -79,7 +101,7 @@ unit: core
 signoff: cells
 	@rm -f build/signoff.out
 	@status=0; \
-	signoff run signoff/oxtrel.toml 2>&1 | tee build/signoff.out || status=$$?; \
+	signoff run $(SIGNOFF_CONFIG) 2>&1 | tee build/signoff.out || status=$$?; \
 	echo; \
 	echo "signoff/pending:"; \
 	if [ -f signoff/pending ]; then cat signoff/pending; else echo "(no file)"; fi; \

@@ -1,0 +1,6 @@
+// FILL1 model
+`timescale 1ns/1ps
+`celldefine
+module FILL1 ();
+endmodule
+`endcelldefine

@@ -1,0 +1,6 @@
+// TAP model
+`timescale 1ns/1ps
+`celldefine
+module TAP ();
+endmodule
+`endcelldefine

@@ -109,7 +109,7 @@ A row is closed only when its covering test or run exists and passes in CI. Unti
      - Found by generating larger probe cells (NAND2, NOR2, AOI21, a folded inverter and a CPAL buffer) outside the library and running signoff's abutment on them. Two TAPs in rows that share a rail, one or two sites apart, put their 0.90 wide ties 0.06 apart (Act.b) or merged their contacts into short bars (CntB.a1, CntB.b2). The library of INV_X1 and TAP alone never shows it, because every cell is three sites wide.
      - high
      - The tie is one site wide (0.48 x 0.30) with one contact, on the middle site of the TAP, so ties of neighbouring rows coincide, abut or keep at least one site. The generator refuses a tie that would leave a gap under Act.b, a tie off the site grid and a tie under the Activ area Act.d. This moves the row template's tie from 0.90 x 0.30 at 0.27 from the sides to 0.48 x 0.30 at 0.48 from the sides, and the plan's section 2 needs the same change. One reviewer read the change before it landed and agreed with conditions. They were the Act.d and site-grid refusals and corrected wording, and all three were taken. The reviewer noted that a tie loses the second contact (about 17 ohm instead of 8.5 ohm, from the process specification's section 2.14), which is small beside the substrate, and that tap insertion must measure the 18 um to the tie's edge.
-     - ``tests/test_tap_rows.py`` runs the kit's DRC deck on TAPs stacked 0 to 3 sites apart in rows N and FS, beside each other and beside INV_X1 across the rail (it reports Act.b, CntB.a1 and CntB.b2 on the former TAP). Core tests on the tie width, position and area.
+     - signoff's abutment check, which places TAP beside and across the rail from itself and every other row cell in both flips, and its routed check, whose block has a TAP at both ends of every row in rows that share rails. Core tests on the tie width, position and area. The finding was first shown by a project test that ran the kit's DRC deck on TAPs 0 to 3 sites apart (it reported Act.b, CntB.a1 and CntB.b2 on the former TAP); that test was removed because the drawn checks are signoff's, not the project's. TAPs one or two sites apart across a rail are judged only where the block's placement happens to put them so.
      - Closed.
    * - C2
      - The same probe found cell Metal2 on the pin access rows, which are the only rows where the core puts Metal2. In the probe AOI21, Metal2 of other nets left input A1 one free access point.

@@ -2,6 +2,8 @@
 
 Oxtrel is a layout engine and cell library for complementary pass-transistor adiabatic logic (CPAL) on the 3.3 V thick-oxide devices of IHP SG13G2. You describe each cell once, as a grid of sg13_hv_nmos and sg13_hv_pmos devices with net labels. A C++17 core places the devices for shared diffusion, routes them on Metal1 and Metal2, and writes GDS and LEF. Every dimension it draws is read from one rules file, `rules/sg13g2_hv.toml`, filled from the kit's values.
 
+Around the core, the library is extracted with Magic, characterised in ngspice into Liberty at the typical and slow corners, given Verilog models whose specify delays come from that Liberty, and placed and routed as a small block with OpenROAD-flow-scripts.
+
 ## Getting started
 
 Two commands do all the set-up on a fresh machine. Run them as root from the repository's root.
@@ -9,15 +11,23 @@ Two commands do all the set-up on a fresh machine. Run them as root from the rep
 | command | what it does |
 |---|---|
 | `make` | installs whatever is missing, builds the core with CMake into `build/core`, and generates every cell into `build/gds` and `build/lef`, printing one line per cell (devices, width, height, area) |
-| `make test` | does all of `make`, runs the C++ unit tests (ctest) and the Python tests (pytest), then runs `signoff run signoff/oxtrel.toml` and prints the pending list |
+| `make test` | does all of `make`, extracts and characterises every cell and writes its Verilog and datasheet into `build/`, places and routes the block, runs the C++ unit tests (ctest) and the Python tests (pytest), then runs `signoff run signoff/oxtrel.toml` and prints the pending list |
 
-The packages come from Debian (libtomlplusplus-dev, catch2, valgrind, cmake, g++, pkg-config) and from PyPI (pytest, installed into `$PYTHON_EXE`). The Python tests need the `klayout` module of `$PYTHON_EXE`, which is `/opt/eda/bin/python3` unless you set it. Both targets install only what is missing, so you can run them again at any time.
+Both read three variables from the environment and stop with a message naming any that is unset:
+
+| variable | what it points at |
+|---|---|
+| `PYTHON_EXE` | a Python 3.11 or newer that has the `klayout` module; the tests and the characteriser run under it |
+| `PDK_ROOT` | the folder that holds the `ihp-sg13g2` kit |
+| `FLOW_HOME` | the `flow` folder of OpenROAD-flow-scripts, whose `ihp-sg13g2` platform the block flow extends |
+
+The packages come from Debian (libtomlplusplus-dev, catch2, valgrind, cmake, g++, pkg-config) and from PyPI (pytest, installed into `$PYTHON_EXE`). ngspice, Magic, OpenROAD and OpenROAD-flow-scripts must already be on the machine, as they are on the project's machines. Both targets install only what is missing, so you can run them again at any time.
 
 `make test` passes only when every unit test passes and the last line of the sign-off is `SIGNOFF PASS` or `SIGNOFF OPEN`. The output of the sign-off is kept in `build/signoff.out`, and its reports in `build/signoff/oxtrel/`.
 
 ## Sign-off
 
-The `signoff` command is a tool the project needs but does not contain. It must already be installed on the machine. It judges the layouts, schematics and LEF views against the kit and against the locked specification in `signoff/oxtrel.limits.toml`.
+The `signoff` command is a tool the project needs but does not contain. It must already be installed on the machine. It judges the layouts, schematics, LEF, Liberty and Verilog views and the routed block against the kit and against the locked specification in `signoff/oxtrel.limits.toml`.
 
 Only `SIGNOFF PASS` as the last line means that the library is signed off. `SIGNOFF OPEN` means that every item that failed is listed in `signoff/pending`, the list of open items, each with its reason. No release is cut while that list holds a row.
 
@@ -27,8 +37,16 @@ Only `SIGNOFF PASS` as the last line means that the library is signed off. `SIGN
 |---|---|
 | `make cells` | regenerates every `cells/NAME/NAME.cell` and the site `HvCoreSite` |
 | `make lef` | copies `build/lef/*.lef` to `lef/` and the generated row-template document to `doc/`, the committed views that the sign-off compares with a fresh build |
+| `make extract` | extracts every cell with `signoff extract` into `build/extracted/` |
+| `make liberty` | characterises every cell at both corners into `build/lib/` |
+| `make lib` | does `make liberty` and copies the result to the committed `lib/`; `make lib CELLS="INV_X1"` simulates only the cells named |
+| `make verilog` | rewrites the specify blocks of `verilog/` from the typical Liberty |
+| `make datasheets` | regenerates `doc/cells/` from the Liberty and the LEF |
+| `make block` | places and routes the block of every row cell into `build/block/` |
 | `make bench` | runs the generation of INV_X1 and TAP under callgrind and prints the instruction count (Ir) of each |
 | `make clean` | removes `build/` |
+
+After a change to a cell, run `make lef lib verilog datasheets` and commit what changed, because the sign-off compares every committed view with the one it rebuilds.
 
 To generate one cell with your own parameters, call the command directly:
 
@@ -49,11 +67,13 @@ CI runs `.ci/run`, which calls `make test` with an empty `HOME` and prints the t
 | `core/` | the C++17 core: `include/oxtrel/`, `src/`, the `oxtrel` command, the C interface for PCells and the Catch2 tests |
 | `rules/sg13g2_hv.toml` | every layer, rule and row-template value the generator draws, each rule with its section of the kit's layout rules |
 | `cells/NAME/` | `NAME.cell`, the symbolic source, and `NAME.spice`, the schematic written by hand |
-| `lef/` | committed LEF views, compared by the sign-off with a fresh build |
+| `lef/`, `lib/`, `verilog/` | committed LEF, Liberty and Verilog views, compared by the sign-off with a fresh build |
+| `char/` | the characteriser and its fixed index values, `templates.toml` |
+| `block/` | the block flow: the platform overlay, the netlist of every row cell and its constraints |
 | `benches/` | ngspice decks: the inverter sizing bench and the probes of the review |
-| `scripts/` | `row_template.py`, which writes `doc/row-template.md` from the rules file |
+| `scripts/` | the row-template document, the specify writer and the datasheet writer |
 | `signoff/` | `oxtrel.toml`, `oxtrel.limits.toml` (locked) and `pending` |
 | `tests/` | pytest tests, with `cases/` for inputs the project writes |
-| `doc/` | the row template and the design review |
+| `doc/` | the row template, the cell datasheets in `cells/` and the design review |
 
-The PCells, Liberty, Verilog, the characteriser, the studies and the block flow follow the order of work in the architecture. Until each exists, it stands in `signoff/pending`.
+The CPAL cells, the PCells, the studies and the adder slice follow the order of work in the architecture. Until each exists, it stands in `signoff/pending`.

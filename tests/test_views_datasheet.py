@@ -1,0 +1,193 @@
+# Datasheets from Liberty and LEF
+
+import os
+import shutil
+import socket
+from decimal import Decimal
+
+import pytest
+
+from test_views_tools import ROOT, SLOW, TYP, edited, run_script
+
+import datasheet
+
+CELLS = ("INV_X1", "TAP", "FILL1", "FILL4")
+
+
+def write(out, *cells, typ=TYP, slow=SLOW, lef=ROOT / "lef", cwd=ROOT):
+    result = run_script("datasheet.py", "--corner", f"typ={typ}", "--corner", f"slow={slow}",
+                        "--lef", lef, "--out", out, *(cells or CELLS), cwd=cwd)
+    print(result.stdout + result.stderr, end="")
+    return result
+
+
+@pytest.fixture(scope="module")
+def sheets(tmp_path_factory):
+    out = tmp_path_factory.mktemp("sheets")
+    assert write(out).returncode == 0
+    return {cell: (out / f"{cell}.md").read_text() for cell in CELLS}
+
+
+# Figures of the case Liberty
+
+def test_first_line_names_generator_and_sources(sheets):
+    for cell, text in sheets.items():
+        first = text.splitlines()[0]
+        for word in ("scripts/datasheet.py", "oxtrel_case_typ_3p30V_25C.lib", "oxtrel_case_slow_3p00V_125C.lib",
+                     f"{cell}.lef", "make lib", "signoff extract"):
+            assert word in first, f"{word} not in the first line of {cell}"
+
+
+def test_inverter_size_function_and_corners(sheets):
+    text = sheets["INV_X1"]
+    assert "function `Y = !A`" in text
+    assert "3 sites of HvCoreSite wide, 1.44 um by 6.72 um, and its Liberty area is 9.6768 um²" in text
+    assert "| typ | oxtrel_case_typ_3p30V_25C | 3.3 | 25 |" in text
+    assert "| slow | oxtrel_case_slow_3p00V_125C | 3.0 | 125 |" in text
+
+
+def test_inverter_pins(sheets):
+    text = sheets["INV_X1"]
+    for row in ("| A | input | signal | 4.12 | 7.00 |", "| Y | output | signal |  |  |",
+                "| VDD | inout | power |  |  |", "| VSS | inout | ground |  |  |"):
+        assert row in text
+
+
+def test_inverter_delay_and_slew_at_three_points(sheets):
+    text = sheets["INV_X1"]
+    assert "from 50 % of the input swing to 50 % of the output swing, and slew from 20 % to 80 %" in text
+    assert "### A to Y (combinational, negative unate)" in text
+    for row in ("| typ | 0.05 | 1 | 31.9 | 23.5 | 35.4 | 24.4 |",
+                "| typ | 0.5 | 20 | 187 | 125 | 294 | 185 |",
+                "| typ | 3 | 100 | 909 | 604 | 1470 | 937 |",
+                "| slow | 0.05 | 1 | 54.3 | 39.9 | 60.2 | 41.4 |",
+                "| slow | 0.5 | 20 | 318 | 213 | 499 | 314 |",
+                "| slow | 3 | 100 | 1540 | 1030 | 2500 | 1590 |"):
+        assert row in text
+
+
+def test_inverter_leakage_and_energy(sheets):
+    text = sheets["INV_X1"]
+    for row in ("| `!A` | 23.7 | 40.3 |", "| `A` | 59.3 | 101 |", "| cell (`cell_leakage_power`) | 41.5 | 70.6 |",
+                "| typ | 0.5 | 0.800 | 0.685 |", "| slow | 0.5 | 1.36 | 1.16 |",
+                "| typ | 0.5 | 20 | 16.5 | 13.7 |", "| slow | 0.5 | 20 | 28.0 | 23.3 |"):
+        assert row in text
+
+
+def test_physical_cells_get_a_short_page(sheets):
+    for cell, sites, width, kind in (("TAP", "3 sites", "1.44", "well tap"), ("FILL1", "1 site", "0.48", "filler"),
+                                     ("FILL4", "4 sites", "1.92", "filler")):
+        text = sheets[cell]
+        assert f"{cell} is a {kind}" in text
+        assert f"{sites} of HvCoreSite wide, {width} um by 6.72 um" in text
+        assert "| VDD | inout | power | primary_power |" in text
+        assert "| VSS | inout | ground | primary_ground |" in text
+        assert "## Timing" not in text and "## Leakage" not in text
+
+
+@pytest.mark.parametrize("value, text", [
+    ("0.0012345", "0.00123"), ("0.0012355", "0.00124"), ("999.4", "999"), ("999.5", "1000"),
+    ("1234.5", "1230"), ("7.004", "7.00"), ("0", "0"), ("-0.01875", "-0.0188"),
+])
+def test_figures_keep_three_digits(value, text):
+    assert datasheet.figure(Decimal(value)) == text
+
+
+# Same bytes on every run
+
+def test_outputs_are_byte_identical_across_runs(tmp_path):
+    copy = tmp_path / "elsewhere"
+    shutil.copytree(ROOT / "lef", copy / "lef")
+    shutil.copy(TYP, copy)
+    shutil.copy(SLOW, copy)
+    assert write(tmp_path / "one").returncode == 0
+    assert write(tmp_path / "two", typ=copy / TYP.name, slow=copy / SLOW.name, lef=copy / "lef",
+                 cwd=tmp_path).returncode == 0
+    for cell in CELLS:
+        one = (tmp_path / "one" / f"{cell}.md").read_bytes()
+        assert one == (tmp_path / "two" / f"{cell}.md").read_bytes(), cell
+        text = one.decode()
+        for word in (str(ROOT), str(tmp_path), socket.gethostname(), os.environ.get("USER", "\0")):
+            assert word not in text, f"{word!r} in the datasheet of {cell}"
+
+
+def test_specify_outputs_are_byte_identical_across_runs(tmp_path):
+    models = [ROOT / "verilog" / f"{cell}.v" for cell in CELLS]
+    for out in ("one", "two"):
+        result = run_script("specify.py", "--liberty", TYP, "--out", tmp_path / out, *models, cwd=tmp_path)
+        assert result.returncode == 0, result.stderr
+    for cell in CELLS:
+        one = (tmp_path / "one" / f"{cell}.v").read_bytes()
+        assert one == (tmp_path / "two" / f"{cell}.v").read_bytes(), cell
+        assert str(ROOT).encode() not in one and socket.gethostname().encode() not in one
+
+
+# Refusals
+
+def assert_refused(result, out, *words):
+    assert result.returncode == 1
+    assert result.stderr.startswith("datasheet: error:"), result.stderr
+    for word in words:
+        assert word in result.stderr, f"{word!r} not in {result.stderr}"
+    assert not out.exists() or not any(out.glob("*.md")), "a datasheet was written despite the error"
+
+
+def test_missing_lef_fails(tmp_path):
+    lef = tmp_path / "lef"
+    shutil.copytree(ROOT / "lef", lef)
+    (lef / "TAP.lef").unlink()
+    assert_refused(write(tmp_path / "out", lef=lef), tmp_path / "out", "TAP.lef")
+
+
+def test_missing_site_fails(tmp_path):
+    lef = tmp_path / "lef"
+    shutil.copytree(ROOT / "lef", lef)
+    (lef / "HvCoreSite.lef").unlink()
+    assert_refused(write(tmp_path / "out", lef=lef), tmp_path / "out", "HvCoreSite")
+
+
+def test_width_off_the_site_grid_fails(tmp_path):
+    lef = tmp_path / "lef"
+    shutil.copytree(ROOT / "lef", lef)
+    edited(lef / "INV_X1.lef", lef, "SIZE 1.440 BY 6.720", "SIZE 1.450 BY 6.720")
+    assert_refused(write(tmp_path / "out", lef=lef), tmp_path / "out", "whole number")
+
+
+def test_missing_cell_at_one_corner_fails(tmp_path):
+    slow, _ = edited(SLOW, tmp_path, "cell (FILL4)", "cell (FILL8)")
+    assert_refused(write(tmp_path / "out", slow=slow), tmp_path / "out", "no cell FILL4")
+
+
+def test_missing_arc_at_one_corner_fails(tmp_path):
+    slow, _ = edited(SLOW, tmp_path, "timing_sense : negative_unate;", "timing_sense : positive_unate;")
+    assert_refused(write(tmp_path / "out", slow=slow), tmp_path / "out", "other timing or power groups")
+
+
+def test_missing_table_fails(tmp_path):
+    typ, _ = edited(TYP, tmp_path, "rise_transition (delay_5x5)", "rise_slew_gone (delay_5x5)")
+    slow, _ = edited(SLOW, tmp_path, "rise_transition (delay_5x5)", "rise_slew_gone (delay_5x5)")
+    result = write(tmp_path / "out", typ=typ, slow=slow)
+    assert result.returncode == 0
+    text = (tmp_path / "out" / "INV_X1.md").read_text()
+    assert "rise slew" not in text and "| typ | 0.5 | 20 | 187 | 125 | 185 |" in text
+    broken, _ = edited(slow, tmp_path / "out", "cell_fall (delay_5x5)", "cell_fall_gone (delay_5x5)", name="b.lib")
+    assert_refused(write(tmp_path / "out2", typ=typ, slow=broken), tmp_path / "out2", "cell_fall")
+
+
+def test_liberty_pin_missing_from_lef_fails(tmp_path):
+    lef = tmp_path / "lef"
+    shutil.copytree(ROOT / "lef", lef)
+    edited(lef / "INV_X1.lef", lef, "PIN A\n", "PIN B\n")
+    edited(lef / "INV_X1.lef", lef, "END A\n", "END B\n")
+    assert_refused(write(tmp_path / "out", lef=lef), tmp_path / "out", "pin A")
+
+
+def test_garbled_liberty_fails_with_its_line(tmp_path):
+    slow, line = edited(SLOW, tmp_path, "  nom_temperature : 125;", "  nom_temperature : 125 C;")
+    assert_refused(write(tmp_path / "out", slow=slow), tmp_path / "out", f"{slow}:{line}:")
+
+
+def test_corner_without_a_name_fails(tmp_path):
+    result = run_script("datasheet.py", "--corner", str(TYP), "--lef", ROOT / "lef", "--out", tmp_path / "out",
+                        "INV_X1")
+    assert_refused(result, tmp_path / "out", "NAME=LIBERTY")

@@ -19,7 +19,7 @@ PURPOSE = {
                 "around it. Place a TAP at both ends of every row, and often enough between them that every "
                 "Activ lies within the tap spacing given in the Row template."),
     "SPACER": ("a filler",
-               "It has no logic and no devices. It fills a gap in a row and carries the VDD and VSS rails "
+               "It has no logic. It fills a gap in a row and carries the VDD and VSS rails "
                "across it. A row must not end in a filler, so put a TAP at each end as the Row template asks."),
 }
 

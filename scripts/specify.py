@@ -16,6 +16,7 @@ RULE = [
 ]
 UNITS = {"s": Decimal(1), "ms": Decimal("1e-3"), "us": Decimal("1e-6"), "ns": Decimal("1e-9"),
          "ps": Decimal("1e-12"), "fs": Decimal("1e-15")}
+KEYWORDS = {"input", "output", "inout", "wire", "reg", "logic", "signed"}
 AXIS_WORDS = {"input_net_transition": "input transition", "total_output_net_capacitance": "load"}
 
 
@@ -32,13 +33,12 @@ def timescale(text, name):
     return unit, precision, f"{match.group(1)}{match.group(2)}"
 
 
-def ports(text, name):
-    found = {}
-    for direction, names in re.findall(r"^\s*(input|output|inout)\b([^;]*);", text, re.MULTILINE):
-        names = re.sub(r"\b(wire|reg|logic|signed)\b|\[[^\]]*\]", " ", names)
-        for port in re.split(r"[\s,]+", names.strip()):
-            if port:
-                found[port] = direction
+def ports(text):
+    # Take declarations in the body and in an ANSI header alike
+    found = set()
+    for names in re.findall(r"\b(?:input|output|inout)\b([^;)]*)", text):
+        names = re.sub(r"\[[^\]]*\]", " ", names)
+        found.update(word for word in re.split(r"[\s,]+", names) if word and word not in KEYWORDS)
     return found
 
 
@@ -145,9 +145,11 @@ def model(path, library, library_name):
     match = re.search(r"^\s*module\s+(\w+)", text, re.MULTILINE)
     if not match:
         raise ModelError(f"{name}: no module")
+    if match.group(1) != path.stem:
+        raise ModelError(f"{name}: module {match.group(1)} in a file named for {path.stem}")
     cell = library.cell(match.group(1))
     unit, precision, unit_text = timescale(text, name)
-    lines = block(cell, library_name, unit, precision, unit_text, ports(text, name), name)
+    lines = block(cell, library_name, unit, precision, unit_text, ports(text), name)
     return cell.name, rewrite(text, name, lines), sum(1 for line in lines if "=>" in line)
 
 

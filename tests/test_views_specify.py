@@ -161,6 +161,19 @@ def test_model_port_missing_from_the_arc_fails(tmp_path):
     assert_refused(result, tmp_path / "out", "no port A")
 
 
+def test_module_named_unlike_its_file_fails(tmp_path):
+    model, _ = edited(ROOT / "verilog" / "INV_X1.v", tmp_path, "module INV_X1 (", "module TAP (")
+    result = write([model], TYP, tmp_path / "out")
+    assert_refused(result, tmp_path / "out", "module TAP")
+
+
+def test_ansi_header_ports_are_found(tmp_path):
+    model = tmp_path / "INV_X1.v"
+    model.write_text("`timescale 1ns/1ps\nmodule INV_X1 (output wire Y, input A);\n  not (Y, A);\nendmodule\n")
+    assert write([model], TYP, tmp_path / "out").returncode == 0
+    assert written_paths(tmp_path / "out" / "INV_X1.v") == {("A", "Y"): (Decimal("0.1868"), Decimal("0.1253"))}
+
+
 def test_model_without_timescale_fails(tmp_path):
     model, _ = edited(ROOT / "verilog" / "INV_X1.v", tmp_path, "`timescale 1ns/1ps\n", "")
     result = write([model], TYP, tmp_path / "out")

@@ -7,7 +7,7 @@ from decimal import Decimal
 
 import pytest
 
-from test_views_tools import ROOT, SLOW, TYP, edited, run_script
+from views_tools import ROOT, SLOW, TYP, edited, run_script
 
 import datasheet
 

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from test_views_tools import GATES, TYP, edited, line_of
+from views_tools import GATES, TYP, edited, line_of
 
 import liberty
 

@@ -7,7 +7,7 @@ from decimal import Decimal
 
 import pytest
 
-from test_views_tools import CASES, GATES, ROOT, TYP, edited, run_script
+from views_tools import CASES, GATES, ROOT, TYP, edited, run_script
 
 import liberty
 
@@ -60,13 +60,18 @@ def test_written_lines_name_tool_liberty_and_point(tmp_path):
     assert str(ROOT) not in text and str(CASES) not in text
 
 
+def hand_written(text):
+    start = text.index("\n\n  // Written by")
+    end = text.index("  endspecify\n") + len("  endspecify\n")
+    return text[:start] + "\n" + text[end:]
+
+
 def test_hand_written_part_is_kept(tmp_path):
     source = ROOT / "verilog" / "INV_X1.v"
     write([source], TYP, tmp_path)
     text = (tmp_path / "INV_X1.v").read_text()
-    start = text.index("\n\n  // Written by")
-    end = text.index("  endspecify\n") + len("  endspecify\n")
-    assert text[:start] + "\n" + text[end:] == source.read_text()
+    assert text != source.read_text()
+    assert hand_written(text) == hand_written(source.read_text())
 
 
 def test_physical_cells_are_copied_unchanged(tmp_path):

@@ -40,15 +40,3 @@ def line_of(path, text, occurrence=1):
     for _ in range(occurrence):
         position = content.index(text, position + 1)
     return content[:position].count("\n") + 1
-
-
-# The helpers themselves
-
-def test_case_files_are_present():
-    for path in (TYP, SLOW, GATES, CASES / "NAND2_X1.v", CASES / "XOR2_X1.v"):
-        assert path.is_file(), f"{path} is missing"
-
-
-def test_edit_of_absent_text_fails(tmp_path):
-    with pytest.raises(AssertionError, match="occurs 0 times"):
-        edited(TYP, tmp_path, "no such text", "")

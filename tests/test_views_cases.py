@@ -1,0 +1,15 @@
+# Case files of the views tests
+
+import pytest
+
+from views_tools import CASES, GATES, SLOW, TYP, edited
+
+
+def test_case_files_are_present():
+    for path in (TYP, SLOW, GATES, CASES / "NAND2_X1.v", CASES / "XOR2_X1.v"):
+        assert path.is_file(), f"{path} is missing"
+
+
+def test_edit_of_absent_text_fails(tmp_path):
+    with pytest.raises(AssertionError, match="occurs 0 times"):
+        edited(TYP, tmp_path, "no such text", "")

@@ -19,6 +19,9 @@ export PYTHON_EXE PDK_ROOT FLOW_HOME
 
 APT_PACKAGES := cmake g++ pkg-config libtomlplusplus-dev catch2 valgrind
 PIP_PACKAGES := pytest
+# Tools on PATH: those with a Debian package come from apt when missing
+TOOLS_FROM_APT := ngspice:ngspice iverilog:iverilog magic:magic yosys:yosys klayout:klayout
+TOOLS_GIVEN := openroad signoff
 JOBS := $(shell nproc)
 
 RULES := rules/sg13g2_hv.toml
@@ -44,6 +47,20 @@ install:
 	  apt-get update -qq; \
 	  DEBIAN_FRONTEND=noninteractive apt-get install -y -qq --no-install-recommends $$missing >/dev/null; \
 	fi
+	@missing=""; \
+	for pair in $(TOOLS_FROM_APT); do \
+	  command -v $${pair%%:*} >/dev/null || missing="$$missing $${pair#*:}"; \
+	done; \
+	if [ -n "$$missing" ]; then \
+	  echo "install: apt$$missing"; \
+	  apt-get update -qq; \
+	  DEBIAN_FRONTEND=noninteractive apt-get install -y -qq --no-install-recommends $$missing >/dev/null; \
+	fi
+	@for tool in $(TOOLS_GIVEN); do \
+	  command -v $$tool >/dev/null || { echo "install: $$tool is not on PATH and no registry serves it"; exit 1; }; \
+	done
+	@[ -d "$(FLOW_HOME)/platforms/ihp-sg13g2" ] || { echo "install: FLOW_HOME has no platforms/ihp-sg13g2"; exit 1; }
+	@[ -d "$(PDK_ROOT)/ihp-sg13g2" ] || { echo "install: PDK_ROOT has no ihp-sg13g2"; exit 1; }
 	@for package in $(PIP_PACKAGES); do \
 	  $(PYTHON_EXE) -c "import $$package" 2>/dev/null || { \
 	    echo "install: pip $$package"; \

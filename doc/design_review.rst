@@ -38,19 +38,19 @@ A row is closed only when its covering test or run exists and passes in CI. Unti
      - high
      - ``make test`` builds every view and the block before ``signoff run``. One Liberty grid, the one CI builds, is committed, and the studies do not write ``lib/``.
      - CI (``.ci/run``), through signoff's ``rebuilt`` and ``routed`` checks.
-     - Open in part. CI rebuilds the GDS and LEF of INV_X1 and TAP. Liberty under ``rebuilt`` and the routed block stay on the pending list until the block flow and INV_X1's Liberty exist (step 2).
+     - Open in part. CI rebuilds the GDS, LEF, Liberty, Verilog and datasheets of every cell, and ``rebuilt`` compares each with the committed view. The routed block stays on the pending list until the block flow exists (step 2).
    * - DR5
      - Full characterisation did not fit CI. On 2 cores it took 20 to 26 min with scalar setup and hold and 115 to 185 min with 5 x 5 tables, beside 26 to 33 min for the rest of CI, against a limit of 60 min.
      - high
      - Fixed templates, one ngspice session per cell and corner, a budget of 45 min on 2 cores, and the time of each CI phase printed.
      - CI (``.ci/run``), which prints the time of each phase.
-     - Open in part. The phase times are printed. The characterisation phase is first timed with INV_X1's Liberty and stays on the pending list until then (step 2).
+     - Closed. The phase ``views`` (extraction, characterisation at both corners, Verilog and datasheets) has its own line in CI's phase times; the run that measured it on 2 cores is in the table of budgets below.
    * - DR6
      - The Liberty work was one issue, but a clean pass of characterisation, signoff and CI takes 81 to 105 min on 2 cores, and the CPAL arcs already needed several passes in the trial.
      - medium
      - The work is split into CPAL_BUF first, then the static cells, then the other CPAL cells. ``make lib CELLS="..."`` characterises only the cells named.
      - The order of work (Oxtrel architecture, section 13). The ``CELLS`` option of ``make lib``.
-     - Open in part. The split is in the order of work. ``make lib CELLS`` stays on the pending list until the characteriser exists (step 2).
+     - Closed. ``make lib CELLS="..."`` simulates only the cells named and keeps the others' groups from the committed Liberty; the characteriser's tests cover an unknown name and a kept cell missing from the committed file.
    * - DR7
      - With the PHI pin ``USE POWER``, OpenROAD's ``write_verilog`` dropped every ``.PHI(...)`` connection (0 of 48 instances in the trial), so Icarus would see PHI floating and the gate-level test could not pass.
      - high

@@ -20,7 +20,7 @@ block-platform:
 	@for entry in block/platform/*; do ln -sfn $(abspath $$entry) $(BLOCK_PLATFORM)/; done
 	@$(PYTHON_EXE) block/template.py $(RULES) $(BLOCK_PLATFORM)/template.mk
 
-# Place, route and stream each design, then judge its netlist
+# Place, route and stream each design, then check its cells and rows
 block: cells block-platform
 	@for design in $(BLOCK_DESIGNS); do \
 	  results=$(abspath $(BLOCK_DIR))/$$design; \

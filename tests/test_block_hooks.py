@@ -86,8 +86,8 @@ def run_hook(tmp_path, hook, steps, max_capacitance=0.1):
     return result.returncode, output
 
 
-def test_resize_passes_within_limits(tmp_path):
-    code, output = run_hook(tmp_path, "resize.tcl", ["set_load 0.01 [get_ports Y]"])
+def test_resize_passes_load_at_limit(tmp_path):
+    code, output = run_hook(tmp_path, "resize.tcl", ["set_load 0.010 [get_ports Y]"], max_capacitance=0.010)
     assert code == 0 and "hook: done" in output
     assert "0 slew and 0 capacitance violations" in output
 

@@ -16,7 +16,7 @@ Run `make cells` and put the Liberty files of both corners into `build/lib`, the
 
 After the flow, `make block` runs two checks and fails if either does. `check_cells.py` reads the cells of `[library]` in `signoff/oxtrel.toml` and requires at least one instance of each, no kit cell (a name beginning `sg13g2_`) and no other cell. `check_rows.py` requires every row to start and end with the tap cell named there, to be filled without a gap or overlap, to be flipped against the row below, and to keep every point within the template's tap spacing (18 um) of a tie of its own row. Both fail on a missing or unreadable file.
 
-To judge the block, run `signoff run signoff/oxtrel.toml --only routed`. The flow's own `make lvs` does not work with this platform, so use signoff's check.
+To judge the block, run `signoff run signoff/oxtrel.toml --only routed`. The flow's own `make lvs` fails as installed, so use signoff's check.
 
 ## Platform
 

@@ -63,8 +63,10 @@ def header(name, corner, templates, process=1):
         "  default_inout_pin_cap : 0;",
         "  default_output_pin_cap : 0;",
     ]
-    for kind, template in (("lu_table_template", t.delay_template), ("power_lut_template", t.power_template)):
-        lines += [f"  {kind} ({template}) {{", "    variable_1 : input_net_transition;", "    variable_2 : total_output_net_capacitance;",
+    # Power tables name the input's slew input_transition_time: OpenSTA's report_power refuses input_net_transition there
+    for kind, template, slew in (("lu_table_template", t.delay_template, "input_net_transition"),
+                                 ("power_lut_template", t.power_template, "input_transition_time")):
+        lines += [f"  {kind} ({template}) {{", f"    variable_1 : {slew};", "    variable_2 : total_output_net_capacitance;",
                   f'    index_1 ("{line}");', f'    index_2 ("{loads}");', "  }"]
     return "\n".join(lines) + "\n"
 

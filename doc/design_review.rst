@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds every finding raised against the Oxtrel architecture, with the failing case that makes it real, its severity, the fix taken into the plan and the test or run that shows the fix holds. Rows DR1 to DR12 come from the review of the first plan (Design review of the architecture). Rows R6-1 to R6-3 come from the second review, raised as issue 6. Rows C1 to C4 come from probes of the core on cells outside the library. A step is one of the order of work in Oxtrel architecture, section 13.
+This table holds every finding raised against the Oxtrel architecture, with the failing case that makes it real, its severity, the fix taken into the plan and the test or run that shows the fix holds. Rows DR1 to DR12 come from the review of the first plan (Design review of the architecture). Rows R6-1 to R6-3 come from the second review, raised as issue 6. Rows C1 to C4 come from probes of the core on cells outside the library, and row C5 from the first run of the block flow on characterised Liberty. A step is one of the order of work in Oxtrel architecture, section 13.
 
 A row is closed only when its covering test or run exists and passes in CI. Until then the finding stands in the pending list (``signoff/pending``) under the key ``plan:review:ID``, and no release is cut while that list holds a row. When you land the part that covers a finding, you update the row's status and remove its pending row in the same change. A fix may not ease a requirement or a locked row.
 
@@ -38,7 +38,7 @@ A row is closed only when its covering test or run exists and passes in CI. Unti
      - high
      - ``make test`` builds every view and the block before ``signoff run``. One Liberty grid, the one CI builds, is committed, and the studies do not write ``lib/``.
      - CI (``.ci/run``), through signoff's ``rebuilt`` and ``routed`` checks.
-     - Open in part. CI rebuilds the GDS, LEF, Liberty, Verilog and datasheets of every cell, and ``rebuilt`` compares each with the committed view. The routed block stays on the pending list until the block flow exists (step 2).
+     - Closed. CI rebuilds the GDS, LEF, Liberty, Verilog and datasheets of every cell, and ``rebuilt`` compares each with the committed view. ``make test`` places and routes the block ``rowcells`` (twelve INV_X1 with the TAPs and fillers the flow adds) before ``signoff run``, whose ``routed`` check judges it.
    * - DR5
      - Full characterisation did not fit CI. On 2 cores it took 20 to 26 min with scalar setup and hold and 115 to 185 min with 5 x 5 tables, beside 26 to 33 min for the rest of CI, against a limit of 60 min.
      - high
@@ -129,6 +129,12 @@ A row is closed only when its covering test or run exists and passes in CI. Unti
      - The shift search now also tries the pMOS row turned round, which took the probe CPAL buffer from 21 to 19 columns. Ordering the rows together is not done yet.
      - Core placer test with a pMOS row that lines up only when turned round.
      - Open. It stays on the pending list until the CPAL cells with many fingers are built (steps 3 and 7).
+   * - C5
+     - Found when the block flow first ran on the characterised Liberty. The power tables' template named its first axis ``input_net_transition``, the name of the delay tables' axis. OpenSTA reads such a file without a warning, so signoff's liberty check passed it, but ``report_power`` stops with STA-0226 ("unsupported table axes"), and ORFS's floorplan report calls it, so the block could not be placed.
+     - high
+     - The power template names its first axis ``input_transition_time``, as Liberty asks.
+     - ``tests/test_char_power.py`` runs OpenSTA's ``report_power`` on a one-inverter netlist with each committed Liberty. The block phase of CI, whose ORFS reports call ``report_power`` at every stage.
+     - Closed.
 
 Probe of case R6-1
 ------------------

@@ -42,7 +42,7 @@ Only `SIGNOFF PASS` as the last line means that the library is signed off. `SIGN
 | `make lib` | does `make liberty` and copies the result to the committed `lib/`; `make lib CELLS="INV_X1"` simulates only the cells named |
 | `make verilog` | rewrites the specify blocks of `verilog/` from the typical Liberty |
 | `make datasheets` | regenerates `doc/cells/` from the Liberty and the LEF |
-| `make block` | places and routes the block of every row cell into `build/block/` |
+| `make block` | places and routes the block of every row cell into `build/block/`; `block/README.md` describes the flow |
 | `make bench` | runs the generation of INV_X1 and TAP under callgrind and prints the instruction count (Ir) of each |
 | `make clean` | removes `build/` |
 

@@ -179,3 +179,43 @@ stays 0.13 V over the 3.6 V of the stretch row. The rest is on the series device
 floating and the phase falls, X is coupled down to about -0.43 V while its gate sits at 3.3 V. The slow
 corner, the extracted netlists and a bench with the pattern count were not run. The case stays open on the
 pending list for CPAL_BUF (step 3), whose design must bring ``stress_v`` to the row or list the miss.
+
+CI phase times
+--------------
+
+The phase times below are those that ``.ci/run`` printed for one run on a fresh clone, started as
+``taskset -c 0,1 env CI=true bash .ci/run`` so that every tool saw 2 cores. The ceilings are those of
+Oxtrel architecture, section 11.
+
+.. list-table::
+   :header-rows: 1
+
+   * - phase
+     - what it does
+     - time on 2 cores
+     - ceiling
+   * - install, core
+     - missing packages, the C++ build
+     - 1 s, 37 s
+     - 5 min
+   * - cells, unit
+     - GDS and LEF of every cell, ctest and pytest
+     - 1 s, 16 s
+     - 2 min
+   * - views
+     - extraction, characterisation at both corners, Verilog and datasheets
+     - 8 s
+     - 15 min
+   * - block
+     - ORFS from floorplan to GDS, the row-cell and row checks
+     - 60 s
+     - 5 min
+   * - signoff
+     - ``signoff run`` whole
+     - 51 s
+     - 15 min
+   * - total
+     -
+     - 174 s
+     - 45 min
+

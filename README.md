@@ -21,7 +21,7 @@ Both read three variables from the environment and stop with a message naming an
 | `PDK_ROOT` | the folder that holds the `ihp-sg13g2` kit |
 | `FLOW_HOME` | the `flow` folder of OpenROAD-flow-scripts, whose `ihp-sg13g2` platform the block flow extends |
 
-The packages come from Debian (libtomlplusplus-dev, catch2, valgrind, cmake, g++, pkg-config) and from PyPI (pytest, installed into `$PYTHON_EXE`). ngspice, Magic, OpenROAD and OpenROAD-flow-scripts must already be on the machine, as they are on the project's machines. Both targets install only what is missing, so you can run them again at any time.
+The packages come from Debian (libtomlplusplus-dev, catch2, valgrind, cmake, g++, pkg-config, and ngspice, iverilog, magic, yosys or klayout where that command is not on `PATH`) and from PyPI (pytest, installed into `$PYTHON_EXE`). OpenROAD, OpenROAD-flow-scripts and `signoff` are served by no registry, so they must already be on the machine, and `make` stops naming any that is missing. Both targets install only what is missing, so you can run them again at any time.
 
 `make test` passes only when every unit test passes and the last line of the sign-off is `SIGNOFF PASS` or `SIGNOFF OPEN`. The output of the sign-off is kept in `build/signoff.out`, and its reports in `build/signoff/oxtrel/`.
 

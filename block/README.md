@@ -36,7 +36,7 @@ The rows alternate N and FS and share their rails. The tracks are laid from the 
 
 ## Steps without buffers
 
-Port buffering, tie and timing repair, antenna repair and timing-driven placement are turned off in `config.mk`. Resizing and clock-tree synthesis cannot be turned off in this ORFS, and both stop when the library has no buffer (RSZ-0022 and RSZ-0110). The platform therefore replaces them through the ORFS hooks `PRE_RESIZE_TCL` and `PRE_CTS_TCL`. The resize step counts slew and capacitance violations against Liberty and stops the flow if there is one, since nothing can mend it. The clock step stops the flow if a clock has a source, since no tree can be built, and accepts virtual clocks.
+Port buffering, tie and timing repair, antenna repair and timing-driven placement are turned off in `config.mk`. Antenna rules are therefore neither repaired nor judged on the block, and signoff's `routed` check leaves them out too. Resizing and clock-tree synthesis cannot be turned off in this ORFS, and both stop when the library has no buffer (RSZ-0022 and RSZ-0110). The platform therefore replaces them through the ORFS hooks `PRE_RESIZE_TCL` and `PRE_CTS_TCL`. The resize step counts slew and capacitance violations against Liberty and stops the flow if there is one, since nothing can mend it. The clock step stops the flow if a clock has a source, since no tree can be built, and accepts virtual clocks.
 
 ## Adding a design
 

@@ -183,7 +183,7 @@ pending list for CPAL_BUF (step 3), whose design must bring ``stress_v`` to the 
 CI phase times
 --------------
 
-The phase times below are those that ``.ci/run`` printed for one run on a fresh clone, started as
+The phase times below are those that ``.ci/run`` printed for one run on a fresh clone of commit b11d19f, started as
 ``taskset -c 0,1 env CI=true bash .ci/run`` so that every tool saw 2 cores. The ceilings are those of
 Oxtrel architecture, section 11.
 

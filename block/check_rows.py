@@ -74,7 +74,7 @@ def read_def(def_path):
     return int(units.group(1)), rows, components
 
 
-def check_rows(units, rows, components, widths, tap, spacing, site_width):
+def check_rows(units, rows, components, widths, tap, spacing, tie_width):
     """Problems of each row and the largest distance from a point of a row to a tie."""
     found = []
     members = {row["name"]: [] for row in rows}
@@ -101,7 +101,7 @@ def check_rows(units, rows, components, widths, tap, spacing, site_width):
             found.append(f"{below['name']} and {above['name']} are both {above['orient']}")
 
     limit = round(spacing * units)
-    half_tie = round(site_width * units / 2)
+    half_tie = round(tie_width * units / 2)
     worst = 0
     for row in rows:
         cells = sorted(members[row["name"]], key=lambda item: item[0])
@@ -142,7 +142,7 @@ def template_values(rules_path):
     with open(rules_path, "rb") as handle:
         template = tomllib.load(handle).get("template", {})
     try:
-        return float(template["tap_spacing_max"]), float(template["site_width"])
+        return float(template["tap_spacing_max"]), float(template["tie_size"][0])
     except KeyError as error:
         raise CheckError(f"{rules_path}: template.{error.args[0]} is missing")
 
@@ -163,7 +163,7 @@ def main(argv):
     try:
         for path in (rules_path, config_path):
             read_text(path)
-        spacing, site_width = template_values(rules_path)
+        spacing, tie_width = template_values(rules_path)
         tap = tap_cell(config_path)
         widths = macro_widths(lef_paths)
         units, rows, components = read_def(def_path)
@@ -171,7 +171,7 @@ def main(argv):
         print(f"check_rows: FAIL: {error}")
         return 1
 
-    found, worst = check_rows(units, rows, components, widths, tap, spacing, site_width)
+    found, worst = check_rows(units, rows, components, widths, tap, spacing, tie_width)
     for problem in found:
         print(f"check_rows: FAIL: {problem}")
     if found:

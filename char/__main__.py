@@ -80,10 +80,10 @@ def liberty_command(args):
             raise CharError(f"{path} has no cell {missing[0]}; name it in CELLS or run make lib without CELLS")
         groups[corner.name] |= {name: found[name] for name in kept}
 
-    cells, jobs = {}, []
+    cells, areas, jobs = {}, {}, []
     for name in named:
         cell = cells[name] = config.read_cell(root / args.sources / name / f"{name}.cell")
-        area = config.lef_area(root / args.lef / f"{name}.lef", name)
+        area = areas[name] = config.lef_area(root / args.lef / f"{name}.lef", name)
         if cell.physical:
             for corner in corners:
                 groups[corner.name][name] = liberty.physical_group(cell, area)
@@ -105,10 +105,8 @@ def liberty_command(args):
             except CharError as error:
                 failures.append(str(error))
                 continue
-            corner = next(corner for corner in corners if corner.name == corner_name)
-            area = config.lef_area(root / args.lef / f"{name}.lef", name)
-            groups[corner_name][name] = liberty.cell_group(cells[name], area, figures, templates)
-            print(f"liberty: {name} at {corner.name}: {figures['seconds']} s", flush=True)
+            groups[corner_name][name] = liberty.cell_group(cells[name], areas[name], figures, templates)
+            print(f"liberty: {name} at {corner_name}: {figures['seconds']} s", flush=True)
     if failures:
         raise CharError("\n".join(failures))
 

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from . import CharError, logic
 
-# templates.toml: (table, key) -> (type, check)
+# Keys of [thresholds] in templates.toml
 _THRESHOLDS = ("input_pct", "output_pct", "slew_lower_pct", "slew_upper_pct")
 
 

@@ -41,9 +41,9 @@ def write_def(path, rows, count=None):
     return path
 
 
-def judge(def_path):
+def judge(def_path, tie_width=0.48):
     units, rows, components = check_rows.read_def(def_path)
-    return check_rows.check_rows(units, rows, components, WIDTHS, "TAP", 18.0, 0.48)
+    return check_rows.check_rows(units, rows, components, WIDTHS, "TAP", 18.0, tie_width)
 
 
 def tap_pair(fill4, fill1, inner=()):
@@ -70,6 +70,19 @@ def test_ties_one_site_past_reach_fail(tmp_path):
     found, worst = judge(write_def(tmp_path / "past.def", [("N", tap_pair(18, 2))]))
     assert found == ["ROW_0: a point lies 18.24 um from a tie, over 18.00"]
     assert worst == pytest.approx(18.24)
+
+
+def test_reach_is_measured_from_the_tie_edge(tmp_path):
+    # A tie one site wider on each side brings the row one site past reach back to 18.00 um
+    found, worst = judge(write_def(tmp_path / "wide.def", [("N", tap_pair(18, 2))]), tie_width=0.96)
+    assert found == []
+    assert worst == pytest.approx(18.0)
+
+
+def test_tie_width_comes_from_the_rules_file():
+    spacing, tie_width = check_rows.template_values(RULES)
+    print(f"tap spacing {spacing} um, tie width {tie_width} um")
+    assert (spacing, tie_width) == (18.0, 0.48)
 
 
 @pytest.mark.parametrize("order", ["short_first", "long_first"])

@@ -16,6 +16,8 @@ struct Builder {
   const CellSpec& spec;
   const Rules& rules;
   Shapes out;
+  Box strap;            // clock pin's strap, empty when the cell has no clock pin
+  std::string strap_net;
 
   void add(const std::string& layer, Box box, const std::string& net = "") {
     out.rects.push_back({layer, box, net});
@@ -84,12 +86,13 @@ struct Builder {
     out.width = width;
   }
 
-  void logic_cell();
+  void logic_cell(const Placement& pl);
   void extend_straps(std::vector<Rect>& fixed);
+  void clock_strap(const Placement& pl, std::vector<Rect>& fixed);
+  void finish();
 };
 
-void Builder::logic_cell() {
-  Placement pl = place(spec, rules);
+void Builder::logic_cell(const Placement& pl) {
   Coord pitch = rules.length("metal2_pitch"), offset = rules.length("metal2_offset");
   Coord width = pitch * pl.columns;
   if (width > rules.length("cell_width_max")) throw Error("cell " + spec.name + " is wider than the template allows");
@@ -163,12 +166,36 @@ void Builder::logic_cell() {
     if (!ng && !pg) continue;
     std::string net = ng ? n.net : p.net;
     Coord x = x_of(c);
+
+    // A gate on the far rail's net runs its poly across the empty other band to a contact on that rail
+    const Row& other = ng ? pl.pmos : pl.nmos;
+    auto gate_beside = [&](int d) {
+      return c + d >= 0 && c + d < pl.columns && other.columns[size_t(c + d)].kind == ColumnKind::Gate;
+    };
+    bool to_far_rail = ng != pg && net == (ng ? spec.power_net() : spec.ground_net()) &&
+                       other.columns[size_t(c)].kind == ColumnKind::Empty && !gate_beside(-1) && !gate_beside(1);
+    if (to_far_rail) {
+      const Finger& f = (ng ? pl.nmos : pl.pmos).fingers[size_t((ng ? n : p).finger)];
+      Coord rail = rules.length("rail_width") / 2;
+      Coord edge_to_centre = m1c1 + ca / 2;
+      Coord cy = ng ? h - rail - edge_to_centre : rail + edge_to_centre;
+      cy -= cy % rules.grid();
+      add("Cont", {x - ca / 2, cy - ca / 2, x + ca / 2, cy + ca / 2});
+      add("GatPoly", {x - pad, cy - pad, x + pad, cy + pad});
+      if (ng) add("GatPoly", {x - f.l / 2, gy, x + f.l / 2, cy + pad});
+      else add("GatPoly", {x - f.l / 2, cy - pad, x + f.l / 2, gy});
+      Box tab = ng ? Box{x - ca / 2 - rules.rule("M1.c"), cy - ca / 2 - m1c1, x + ca / 2 + rules.rule("M1.c"), h}
+                   : Box{x - ca / 2 - rules.rule("M1.c"), 0, x + ca / 2 + rules.rule("M1.c"), cy + ca / 2 + m1c1};
+      fixed.push_back({"Metal1", tab, net});
+      continue;
+    }
     add("Cont", {x - ca / 2, gy - ca / 2, x + ca / 2, gy + ca / 2});
     add("GatPoly", {x - pad, gy - pad, x + pad, gy + pad});
     fixed.push_back({"Metal1", {x - ca / 2 - rules.rule("M1.c"), gy - ca / 2 - m1c1, x + ca / 2 + rules.rule("M1.c"),
                                 gy + ca / 2 + m1c1}, net});
   }
 
+  clock_strap(pl, fixed);
   extend_straps(fixed);
 
   // Route every net that has metal
@@ -177,22 +204,89 @@ void Builder::logic_cell() {
   problem.height = h;
   problem.fixed = fixed;
   std::set<std::string> seen;
-  for (const auto& pin : spec.pins) {
-    if (pin.use == "power" || pin.use == "ground") continue;
-    problem.pin_nets.insert(pin.name);
-  }
+  for (const auto& pin : spec.pins)
+    if (pin.use == "signal") problem.pin_nets.insert(pin.name);
   for (const auto& f : fixed)
     if (!seen.count(f.net)) {
       seen.insert(f.net);
       problem.nets.push_back(f.net);
     }
-  for (const auto& pin : problem.pin_nets)
-    if (!seen.count(pin)) throw Error("pin " + pin + " reaches no device");
+  for (const auto& pin : spec.pins)
+    if (pin.use != "power" && pin.use != "ground" && !seen.count(pin.name))
+      throw Error("pin " + pin.name + " reaches no device");
+
+  // Route the widest nets first, so that short ones fill in around them
+  std::map<std::string, std::pair<Coord, Coord>> span;
+  for (const auto& f : fixed) {
+    auto it = span.find(f.net);
+    if (it == span.end()) span[f.net] = {f.box.x0, f.box.x1};
+    else it->second = {std::min(it->second.first, f.box.x0), std::max(it->second.second, f.box.x1)};
+  }
+  std::stable_sort(problem.nets.begin(), problem.nets.end(), [&](const std::string& a, const std::string& b) {
+    return span[a].second - span[a].first > span[b].second - span[b].first;
+  });
   RouteResult routed = route(problem, rules);
 
   for (const auto& f : fixed) out.rects.push_back(f);
   for (const auto& r : routed.rects) out.rects.push_back(r);
   fix_area_and_notches(out.rects, width, rules);
+}
+
+// Vertical Metal1 strap of the clock pin on one of its diffusion columns, joined to the contacts there
+void Builder::clock_strap(const Placement& pl, std::vector<Rect>& fixed) {
+  const PinSpec* clock = nullptr;
+  for (const auto& pin : spec.pins)
+    if (pin.use == "clock") {
+      if (clock) throw Error("pin " + pin.name + " is a second clock pin; a cell has one strap");
+      clock = &pin;
+    }
+  if (!clock) return;
+
+  Coord pitch = rules.length("metal2_pitch"), offset = rules.length("metal2_offset");
+  Coord half = rules.length("phi_pin_width") / 2;
+  half += half % rules.grid();
+  auto span = rules.range("phi_pin_y");
+
+  // Columns that hold the net in both rows come first
+  std::vector<std::pair<int, int>> columns;
+  for (int c = 0; c < pl.columns; ++c) {
+    int rows = 0;
+    for (const Row* row : {&pl.nmos, &pl.pmos}) {
+      const Column& col = row->columns[size_t(c)];
+      rows += col.kind == ColumnKind::Diffusion && col.contacted && col.net == clock->name;
+    }
+    if (rows) columns.push_back({-rows, c});
+  }
+  std::stable_sort(columns.begin(), columns.end());
+
+  for (auto [rows, c] : columns) {
+    Coord x = offset + pitch * c;
+    Box box{x - half, span.first, x + half, span.second};
+
+    // Reach down and up to the contacts of the net in this column
+    std::vector<size_t> joined;
+    for (size_t k = 0; k < fixed.size(); ++k) {
+      const Rect& r = fixed[k];
+      if (r.layer != "Metal1" || r.net != clock->name || r.box.x0 > x || r.box.x1 < x) continue;
+      if (r.box.y1 - r.box.y0 <= r.box.x1 - r.box.x0) continue;
+      box.y0 = std::min(box.y0, r.box.y0);
+      box.y1 = std::max(box.y1, r.box.y1);
+      joined.push_back(k);
+    }
+    bool clear = true;
+    for (const auto& r : fixed) {
+      if (r.layer != "Metal1" || r.net == clock->name) continue;
+      Coord gap = std::min(r.box.width(), r.box.height()) > rules.rule("M1.e.w") ? rules.rule("M1.e") : rules.rule("M1.b");
+      if (gap_squared(box, r.box) < double(gap) * double(gap)) clear = false;
+    }
+    if (!clear) continue;
+    for (auto k = joined.rbegin(); k != joined.rend(); ++k) fixed.erase(fixed.begin() + long(*k));
+    fixed.push_back({"Metal1", box, clock->name});
+    strap = box;
+    strap_net = clock->name;
+    return;
+  }
+  throw Error("pin " + clock->name + " has no column where its strap can be drawn");
 }
 
 // Lengthen a strap to a track it nearly reaches, so that no wire leaves a notch
@@ -219,102 +313,131 @@ void Builder::extend_straps(std::vector<Rect>& fixed) {
 
 }  // namespace
 
-int free_access_points(const Shapes& shapes, const std::string& pin, const Rules& rules) {
-  Coord pitch = rules.length("metal2_pitch"), offset = rules.length("metal2_offset");
+namespace {
+
+// Whether a Via1 with its pads at an access point keeps its space to every other net's metal
+bool landable(const Shapes& shapes, const std::string& pin, Coord x, Coord y, const Rules& rules) {
   auto space = [&](const Rect& r) {
     return r.layer == "Via1" ? rules.rule("V1.b") : r.layer == "Metal2" ? rules.rule("M2.b") : rules.rule("M1.b");
   };
+  Box via = via_cut(x, y, rules), m1 = via_pad("Metal1", x, y, rules), m2 = via_pad("Metal2", x, y, rules);
+  for (const auto& r : shapes.rects) {
+    const Box* pad = r.layer == "Metal1" ? &m1 : r.layer == "Metal2" ? &m2 : r.layer == "Via1" ? &via : nullptr;
+    if (!pad || (r.net == pin && r.box.overlaps(*pad))) continue;
+    if (gap_squared(*pad, r.box) < double(space(r)) * double(space(r))) return false;
+  }
+  return true;
+}
+
+}  // namespace
+
+int crowded_points(const Shapes& shapes, const std::string& pin, const Box& piece, const Rules& rules) {
+  Coord pitch = rules.length("metal2_pitch"), offset = rules.length("metal2_offset");
+  int crowded = 0;
+  for (Coord x = offset; x < shapes.width; x += pitch)
+    for (Coord y : rules.lengths("access_y"))
+      if (piece.contains(x, y) && !landable(shapes, pin, x, y, rules)) ++crowded;
+  return crowded;
+}
+
+int free_access_points(const Shapes& shapes, const std::string& pin, const Rules& rules) {
+  Coord pitch = rules.length("metal2_pitch"), offset = rules.length("metal2_offset");
+
+  // The pin's port where it has one, else all of its Metal1
+  bool has_port = std::any_of(shapes.rects.begin(), shapes.rects.end(),
+                              [&](const Rect& r) { return r.layer == "Metal1_pin" && r.net == pin; });
+  const char* layer = has_port ? "Metal1_pin" : "Metal1";
   int free = 0;
   for (Coord x = offset; x < shapes.width; x += pitch)
     for (Coord y : rules.lengths("access_y")) {
       bool on_pin = false;
       for (const auto& r : shapes.rects)
-        if (r.layer == "Metal1" && r.net == pin && r.box.contains(x, y)) on_pin = true;
-      if (!on_pin) continue;
-
-      // Pads of the landing: Metal1 with its end caps across, Metal2 with its end caps along the track
-      Box via = via_cut(x, y, rules), m1 = via_pad("Metal1", x, y, rules), m2 = via_pad("Metal2", x, y, rules);
-      bool clear = true;
-      for (const auto& r : shapes.rects) {
-        const Box* pad = r.layer == "Metal1" ? &m1 : r.layer == "Metal2" ? &m2 : r.layer == "Via1" ? &via : nullptr;
-        if (!pad || (r.net == pin && r.box.overlaps(*pad))) continue;
-        if (gap_squared(*pad, r.box) < double(space(r)) * double(space(r))) clear = false;
-      }
-      free += clear;
+        if (r.layer == layer && r.net == pin && r.box.contains(x, y)) on_pin = true;
+      if (on_pin) free += landable(shapes, pin, x, y, rules);
     }
   return free;
 }
 
-Shapes generate(const CellSpec& spec, const Rules& rules) {
-  Builder b{spec, rules, {}};
-  b.out.name = spec.name;
-  b.out.kind = spec.kind;
-  b.out.height = rules.length("height");
-  if (spec.kind == "tap") b.tap_cell();
-  else if (spec.kind == "fill") b.filler_cell();
-  else b.logic_cell();
-
-  // Pins and labels on Metal1
-  Coord h = b.out.height;
+// Pins, labels, the access check and a fixed order of the shapes
+void Builder::finish() {
+  Coord h = out.height;
   auto access_y = rules.lengths("access_y");
   Coord pitch = rules.length("metal2_pitch"), offset = rules.length("metal2_offset");
   std::vector<std::string> labelled;
   for (const auto& pin : spec.pins) {
-    b.out.pins.push_back({pin.name, pin.direction, pin.use});
+    out.pins.push_back({pin.name, pin.direction, pin.use});
     labelled.push_back(pin.name);
   }
   for (const auto& net : spec.labelled) labelled.push_back(net);
   std::vector<Rect> extra;
   for (const auto& net : labelled) {
-    bool is_pin = spec.pin(net) != nullptr;
+    const PinSpec* pin = spec.pin(net);
     std::vector<Box> metal;
-    for (const auto& r : b.out.rects)
+    for (const auto& r : out.rects)
       if (r.layer == "Metal1" && r.net == net) metal.push_back(r.box);
     if (metal.empty()) throw Error("net " + net + " has no Metal1 to label");
-    if (is_pin)
-      for (const auto& m : metal) extra.push_back({"Metal1_pin", m, net});
+
+    // A clock pin is its strap alone; other metal of its net stays under OBS
+    bool is_strap = pin && pin->use == "clock";
+    if (is_strap) {
+      if (strap_net != net) throw Error("pin " + net + " has no strap");
+      for (const auto& r : out.rects)
+        if (r.layer == "Metal1" && r.net == net && r.box.x0 == strap.x0 && r.box.x1 == strap.x1 &&
+            r.box.y0 <= strap.y0 && strap.y1 <= r.box.y1)
+          strap = r.box;
+      extra.push_back({"Metal1_pin", strap, net});
+      out.labels.push_back({"Metal1_text", (strap.x0 + strap.x1) / 2, (strap.y0 + strap.y1) / 2, net});
+      continue;
+    }
+    // A signal pin's port leaves out any piece where a landing would crowd other metal
+    if (pin) {
+      for (const auto& m : metal)
+        if (pin->use != "signal" || crowded_points(out, net, m, rules) == 0) extra.push_back({"Metal1_pin", m, net});
+      if (pin->use == "signal" && std::none_of(extra.begin(), extra.end(), [&](const Rect& r) { return r.net == net; }))
+        throw Error("pin " + net + " has no piece of metal that a block router can land on");
+    }
+
     // Label at an access point where there is one, else on the first shape
     Coord lx = (metal[0].x0 + metal[0].x1) / 2, ly = (metal[0].y0 + metal[0].y1) / 2;
-    const PinSpec* pin = spec.pin(net);
     if (pin && (pin->use == "power" || pin->use == "ground")) {
-      lx = b.out.width / 2;
+      lx = out.width / 2;
       ly = pin->use == "power" ? h : 0;
     } else {
       bool found = false;
-      for (Coord x = offset; x < b.out.width && !found; x += pitch)
+      for (Coord x = offset; x < out.width && !found; x += pitch)
         for (Coord y : access_y)
           for (const auto& m : metal)
             if (!found && m.contains(x, y)) { lx = x; ly = y; found = true; }
     }
-    b.out.labels.push_back({"Metal1_text", lx, ly, net});
+    out.labels.push_back({"Metal1_text", lx, ly, net});
   }
-  for (auto& r : extra) b.out.rects.push_back(r);
+  for (auto& r : extra) out.rects.push_back(r);
 
   // Every signal pin keeps two access points that the block router can land on
   for (const auto& pin : spec.pins)
-    if ((pin.use == "signal" || pin.use == "clock") && free_access_points(b.out, pin.name, rules) < 2)
+    if (pin.use == "signal" && free_access_points(out, pin.name, rules) < 2)
       throw Error("pin " + pin.name + " keeps fewer than two free access points");
 
   // Join straight runs of one net into single rectangles
   for (bool changed = true; changed;) {
     changed = false;
-    for (size_t a = 0; a < b.out.rects.size() && !changed; ++a)
-      for (size_t c = a + 1; c < b.out.rects.size() && !changed; ++c) {
-        Rect& x = b.out.rects[a];
-        const Rect& y = b.out.rects[c];
+    for (size_t a = 0; a < out.rects.size() && !changed; ++a)
+      for (size_t c = a + 1; c < out.rects.size() && !changed; ++c) {
+        Rect& x = out.rects[a];
+        const Rect& y = out.rects[c];
         if (x.layer != y.layer || x.net != y.net || x.net.empty()) continue;
         bool column = x.box.x0 == y.box.x0 && x.box.x1 == y.box.x1 && x.box.y0 <= y.box.y1 && y.box.y0 <= x.box.y1;
         bool row = x.box.y0 == y.box.y0 && x.box.y1 == y.box.y1 && x.box.x0 <= y.box.x1 && y.box.x0 <= x.box.x1;
         if (!column && !row) continue;
         x.box = {std::min(x.box.x0, y.box.x0), std::min(x.box.y0, y.box.y0), std::max(x.box.x1, y.box.x1),
                  std::max(x.box.y1, y.box.y1)};
-        b.out.rects.erase(b.out.rects.begin() + long(c));
+        out.rects.erase(out.rects.begin() + long(c));
         changed = true;
       }
   }
 
   // Fixed order, so that equal input gives equal bytes
-  std::stable_sort(b.out.rects.begin(), b.out.rects.end(), [](const Rect& a, const Rect& c) {
+  std::stable_sort(out.rects.begin(), out.rects.end(), [](const Rect& a, const Rect& c) {
     if (a.layer != c.layer) return a.layer < c.layer;
     if (a.box.x0 != c.box.x0) return a.box.x0 < c.box.x0;
     if (a.box.y0 != c.box.y0) return a.box.y0 < c.box.y0;
@@ -322,8 +445,40 @@ Shapes generate(const CellSpec& spec, const Rules& rules) {
     if (a.box.y1 != c.box.y1) return a.box.y1 < c.box.y1;
     return a.net < c.net;
   });
-  b.out.rects.erase(std::unique(b.out.rects.begin(), b.out.rects.end()), b.out.rects.end());
-  return b.out;
+  out.rects.erase(std::unique(out.rects.begin(), out.rects.end()), out.rects.end());
+}
+
+Shapes generate(const CellSpec& spec, const Rules& rules) {
+  auto fresh = [&]() {
+    Builder b{spec, rules, {}, {}, {}};
+    b.out.name = spec.name;
+    b.out.kind = spec.kind;
+    b.out.height = rules.length("height");
+    return b;
+  };
+  if (spec.kind == "tap" || spec.kind == "fill") {
+    Builder b = fresh();
+    if (spec.kind == "tap") b.tap_cell();
+    else b.filler_cell();
+    b.finish();
+    return b.out;
+  }
+
+  // Try the placements best first; report the best one's failure when none can be wired
+  auto placements = place_all(spec, rules);
+  std::string first;
+  for (const auto& pl : placements) {
+    Builder b = fresh();
+    try {
+      b.logic_cell(pl);
+      b.finish();
+      return b.out;
+    } catch (const Error& e) {
+      if (first.empty()) first = e.what();
+    }
+  }
+  if (placements.size() > 1) first += " (in each of " + std::to_string(placements.size()) + " placements)";
+  throw Error(first);
 }
 
 }  // namespace oxtrel

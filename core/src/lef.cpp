@@ -1,4 +1,5 @@
 // LEF writer
+#include <algorithm>
 #include <iomanip>
 #include <map>
 #include <sstream>
@@ -41,29 +42,41 @@ std::string write_lef(const Shapes& shapes, const Rules& rules, const std::strin
   out << "  SYMMETRY X Y ;\n";
   out << "  SITE " << site << " ;\n";
 
-  std::map<std::string, bool> is_pin;
-  for (const auto& p : shapes.pins) is_pin[p.name] = true;
+  // A pin's port is its pin shapes; the rest of its net's metal joins the obstructions
+  auto port_of = [&](const std::string& net) {
+    std::vector<Box> boxes;
+    for (const auto& r : shapes.rects)
+      if (r.layer == "Metal1_pin" && r.net == net) boxes.push_back(r.box);
+    if (boxes.empty())
+      for (const auto& r : shapes.rects)
+        if (r.layer == "Metal1" && r.net == net) boxes.push_back(r.box);
+    return boxes;
+  };
+  std::map<std::string, std::vector<Box>> ports;
   for (const auto& p : shapes.pins) {
+    ports[p.name] = port_of(p.name);
     out << "  PIN " << p.name << "\n";
     out << "    DIRECTION " << upper(p.direction) << " ;\n";
     out << "    USE " << upper(p.use) << " ;\n";
     if (p.use == "power" || p.use == "ground") out << "    SHAPE ABUTMENT ;\n";
     out << "    PORT\n";
-    for (const char* layer : {"Metal1", "Metal2"}) {
-      std::vector<Box> boxes;
-      for (const auto& r : shapes.rects)
-        if (r.layer == layer && r.net == p.name) boxes.push_back(r.box);
-      if (boxes.empty()) continue;
-      out << "      LAYER " << layer << " ;\n";
-      rects(out, rules, boxes, "        ");
+    if (!ports[p.name].empty()) {
+      out << "      LAYER Metal1 ;\n";
+      rects(out, rules, ports[p.name], "        ");
     }
     out << "    END\n";
     out << "  END " << p.name << "\n";
   }
+  auto in_port = [&](const Rect& r) {
+    auto it = ports.find(r.net);
+    if (it == ports.end() || r.layer != "Metal1") return false;
+    return std::any_of(it->second.begin(), it->second.end(), [&](const Box& b) {
+      return b.x0 <= r.box.x0 && r.box.x1 <= b.x1 && b.y0 <= r.box.y0 && r.box.y1 <= b.y1;
+    });
+  };
   std::vector<Box> obs1, obs2;
   for (const auto& r : shapes.rects) {
-    if (is_pin.count(r.net)) continue;
-    if (r.layer == "Metal1") obs1.push_back(r.box);
+    if (r.layer == "Metal1" && !in_port(r)) obs1.push_back(r.box);
     if (r.layer == "Metal2") obs2.push_back(r.box);
   }
   if (!obs1.empty() || !obs2.empty()) {

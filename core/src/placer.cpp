@@ -3,96 +3,494 @@
 
 #include <algorithm>
 #include <climits>
+#include <cstdint>
+#include <functional>
 #include <map>
-#include <set>
+#include <numeric>
+#include <tuple>
+#include <unordered_map>
 
 namespace oxtrel {
 
 namespace {
 
-struct Oriented {
-  const std::string& left;
-  const std::string& right;
+Coord ceil_div(Coord a, Coord b) { return (a + b - 1) / b; }
+
+// Column counts and spacings that follow from the rules
+struct Grid {
+  Coord pitch = 0, gate_space = 0, contact_reach = 0;
+  int break_columns = 1;
+
+  explicit Grid(const Rules& rules) {
+    pitch = rules.length("metal2_pitch");
+    gate_space = rules.rule("Gat.b");
+    contact_reach = rules.rule("Cnt.f") + rules.rule("Cnt.a") / 2;
+    Coord edge = rules.rule("Cnt.a") / 2 + rules.rule("Cnt.c");
+    Coord island_gap = std::max({2 * edge + rules.rule("Act.b"), rules.rule("M1.a") + rules.rule("M1.b"),
+                                 rules.rule("Cnt.a") + rules.rule("Cnt.b")});
+    break_columns = int(ceil_div(island_gap, pitch));
+  }
+
+  // Columns from a diffusion contact to the gate beside it
+  int gate_columns(Coord l) const { return int(ceil_div(l / 2 + contact_reach, pitch)); }
+
+  // Gates of two rows this many columns apart crowd each other's poly
+  bool clash(int distance, Coord l1, Coord l2, bool same_net) const {
+    if (distance == 0) return !same_net;
+    return Coord(distance) * pitch - (l1 + l2) / 2 < gate_space;
+  }
 };
 
-Oriented ends(const Finger& f, int flip) {
-  return flip ? Oriented{f.right, f.left} : Oriented{f.left, f.right};
+// A row as a multigraph: nets are vertices, fingers are edges
+struct RowProblem {
+  bool pmos = false;
+  std::vector<Finger> fingers;
+  std::vector<int> left, right, gate, kind, gate_columns, part;
+  std::vector<std::uint64_t> part_mask;  // fingers of each connected part
+  int nets = 0;
+
+  // A row is laid one connected part after another, which never costs a break
+  bool may_follow(int last, std::uint64_t used, int f) const {
+    if (last < 0 || part[size_t(f)] == part[size_t(last)]) return true;
+    std::uint64_t mine = part_mask[size_t(part[size_t(last)])];
+    return (used & mine) == mine;
+  }
+};
+
+struct Unit {
+  int finger = 0;
+  bool flip = false;
+};
+
+// Fewest diffusion breaks still needed to lay the fingers outside used, when the row so far ends on net end.
+// Every connected part of the remaining graph needs max(1, odd / 2) chains (Euler), and the chain that is
+// open counts as a pendant edge on its end net.
+int future_breaks(const RowProblem& p, std::uint64_t used, int end) {
+  const int n = p.nets + 1;
+  int parent[130], odd[130];
+  bool edge[130];
+  for (int v = 0; v < n; ++v) { parent[v] = v; odd[v] = 0; edge[v] = false; }
+  auto find = [&](int v) {
+    while (parent[v] != v) v = parent[v] = parent[parent[v]];
+    return v;
+  };
+  auto join = [&](int a, int b) {
+    parent[find(a)] = find(b);
+    odd[a] ^= 1;
+    odd[b] ^= 1;
+    edge[a] = edge[b] = true;
+  };
+  for (size_t k = 0; k < p.fingers.size(); ++k)
+    if (!(used >> k & 1)) join(p.left[k], p.right[k]);
+  if (end >= 0) join(end, n - 1);
+  int odd_count[130] = {0};
+  bool has_edge[130] = {false};
+  for (int v = 0; v < n; ++v) {
+    odd_count[find(v)] += odd[v];
+    has_edge[find(v)] |= edge[v];
+  }
+  int chains = 0;
+  for (int v = 0; v < n; ++v)
+    if (find(v) == v && has_edge[v]) chains += std::max(1, odd_count[v] / 2);
+  return std::max(0, chains - 1);
 }
 
-// Exact order: fewest diffusion breaks, first in canonical order on ties
-std::vector<std::pair<int, int>> exact_order(const std::vector<Finger>& f) {
-  const int n = int(f.size());
-  const int states = 1 << n;
-  // rest[mask][u][o]: fewest breaks to place the units outside mask after (u, o)
-  std::vector<unsigned char> rest(size_t(states) * n * 2, 0);
-  auto at = [&](int mask, int u, int o) -> unsigned char& { return rest[(size_t(mask) * n + u) * 2 + o]; };
-  for (int mask = states - 1; mask > 0; --mask)
-    for (int u = 0; u < n; ++u) {
-      if (!(mask & (1 << u))) continue;
-      for (int o = 0; o < 2; ++o) {
-        if (mask == states - 1) { at(mask, u, o) = 0; continue; }
-        int best = INT_MAX;
-        const std::string& right = ends(f[u], o).right;
-        for (int v = 0; v < n; ++v) {
-          if (mask & (1 << v)) continue;
-          for (int p = 0; p < 2; ++p) {
-            int cost = (ends(f[v], p).left == right ? 0 : 1) + at(mask | (1 << v), v, p);
-            best = std::min(best, cost);
-          }
+// Gate columns of a laid row, with their nets and lengths
+struct Gate {
+  int column, net;
+  Coord l;
+};
+
+struct Laid {
+  std::vector<Gate> gates;
+  int length = 0;   // columns
+  int breaks = 0;
+};
+
+Laid lay(const RowProblem& p, const std::vector<Unit>& units, const Grid& grid) {
+  Laid out;
+  int end = 0, end_net = -1;
+  for (size_t k = 0; k < units.size(); ++k) {
+    int f = units[k].finger;
+    int from = units[k].flip ? p.right[f] : p.left[f];
+    int to = units[k].flip ? p.left[f] : p.right[f];
+    int start = end;
+    if (k > 0 && from != end_net) {
+      start = end + grid.break_columns;
+      ++out.breaks;
+    }
+    out.gates.push_back({start + p.gate_columns[f], p.gate[f], p.fingers[f].l});
+    end = start + 2 * p.gate_columns[f];
+    end_net = to;
+  }
+  out.length = units.empty() ? 0 : end + 1;
+  return out;
+}
+
+// Every ordering of a row with the fewest breaks, identical fingers taken once, up to a limit
+std::vector<std::vector<Unit>> all_orders(const RowProblem& p, size_t limit, bool& complete) {
+  std::vector<std::vector<Unit>> out;
+  complete = true;
+  const int n = int(p.fingers.size());
+  if (n == 0) return {{}};
+  const int best = future_breaks(p, 0, -1);
+  std::vector<Unit> path;
+  std::function<void(std::uint64_t, int, int)> walk = [&](std::uint64_t used, int end, int breaks) {
+    if (!complete) return;
+    if (int(path.size()) == n) {
+      if (out.size() >= limit) { complete = false; return; }
+      out.push_back(path);
+      return;
+    }
+    for (int f = 0; f < n; ++f) {
+      if (used >> f & 1) continue;
+      if (f > 0 && p.kind[f - 1] == p.kind[f] && !(used >> (f - 1) & 1)) continue;
+      if (!p.may_follow(path.empty() ? -1 : path.back().finger, used, f)) continue;
+      for (int flip = 0; flip < 2; ++flip) {
+        if (flip && p.left[f] == p.right[f]) continue;
+        int from = flip ? p.right[f] : p.left[f], to = flip ? p.left[f] : p.right[f];
+        int added = end >= 0 && from != end ? 1 : 0;
+        std::uint64_t next = used | (std::uint64_t(1) << f);
+        if (breaks + added + future_breaks(p, next, to) != best) continue;
+        path.push_back({f, flip != 0});
+        walk(next, to, breaks + added);
+        path.pop_back();
+      }
+    }
+  };
+  walk(0, -1, 0);
+  return out;
+}
+
+// Search over the longer row's orderings with the shorter row laid as a block at some column
+constexpr int kUnplaced = INT_MIN, kBehind = INT_MIN + 1;
+
+struct State {
+  std::uint64_t used = 0;
+  int last = -1;
+  bool flip = false;
+  int block = kUnplaced;  // first column of the shorter row's block, or kBehind once it is passed
+  int placed_at = 0;      // first column of the block once placed
+  int end = 0;            // column of the row's last diffusion
+  int end_net = -1;
+  int breaks = 0;
+  int overhang = 0;       // columns of the block left of column 0
+  int aligned = 0;
+  int parent = -1;        // index in the previous layer
+  int unit = -1;          // finger appended, times two, plus its flip
+};
+
+struct Key {
+  std::uint64_t used;
+  int last, flip, block;
+  bool operator==(const Key& o) const {
+    return used == o.used && last == o.last && flip == o.flip && block == o.block;
+  }
+};
+
+struct KeyHash {
+  size_t operator()(const Key& k) const {
+    size_t h = std::hash<std::uint64_t>()(k.used);
+    h ^= size_t(k.last + 1) * 0x9e3779b97f4a7c15ULL + (h << 6) + (h >> 2);
+    h ^= size_t(k.flip) * 0x85ebca6bULL + (h << 6) + (h >> 2);
+    h ^= size_t(unsigned(k.block)) * 0xc2b2ae35ULL + (h << 6) + (h >> 2);
+    return h;
+  }
+};
+
+bool better(const State& a, const State& b) {
+  if (a.overhang != b.overhang) return a.overhang < b.overhang;
+  return a.aligned > b.aligned;
+}
+
+struct Outcome {
+  std::vector<Unit> order;
+  int block = 0, overhang = 0, aligned = 0, length = 0, width = 0;
+};
+
+class LongSearch {
+ public:
+  LongSearch(const RowProblem& row, const Laid& block, const Grid& grid, size_t beam)
+      : row_(row), block_(block), grid_(grid), beam_(beam) {
+    Coord longest = 0;
+    for (const auto& f : row.fingers) longest = std::max(longest, f.l);
+    for (const auto& g : block.gates) longest = std::max(longest, g.l);
+    reach_ = int(ceil_div(grid.gate_space + longest, grid.pitch));
+    for (int f = 0; f < int(row.fingers.size()); ++f) widest_jump_ = std::max(widest_jump_, grid.break_columns + 2 * row.gate_columns[f]);
+  }
+
+  std::vector<Outcome> run();
+
+ private:
+  const RowProblem& row_;
+  const Laid& block_;
+  const Grid& grid_;
+  size_t beam_;
+  int reach_ = 1, widest_jump_ = 1;
+  std::vector<std::vector<State>> layers_;
+
+  // Gate of the row at a column against the block; false on a clash
+  bool meet(const State& s, int column, int net, Coord l, int& aligned) const {
+    if (s.block == kUnplaced || s.block == kBehind) return true;
+    for (const auto& g : block_.gates) {
+      int distance = std::abs(g.column + s.block - column);
+      if (distance > reach_) continue;
+      bool same = g.net == net;
+      if (grid_.clash(distance, l, g.l, same)) return false;
+      if (distance == 0) ++aligned;
+    }
+    return true;
+  }
+
+  void settle(State& s) const {
+    if (s.block == kUnplaced || s.block == kBehind || block_.gates.empty()) return;
+    int last_gate = s.block + block_.gates.back().column;
+    if (last_gate + reach_ < s.end + 1 && s.block + block_.length - 1 <= s.end) s.block = kBehind;
+  }
+
+  void add(std::vector<State>& layer, std::unordered_map<Key, int, KeyHash>& index, const State& s) const {
+    Key key{s.used, s.last, s.flip, s.block};
+    auto it = index.find(key);
+    if (it == index.end()) {
+      index.emplace(key, int(layer.size()));
+      layer.push_back(s);
+    } else if (better(s, layer[size_t(it->second)])) {
+      layer[size_t(it->second)] = s;
+    }
+  }
+
+  // Put the block down at column block, if it clears the row's last gate
+  bool place_block(const State& s, int column, State& out) const {
+    out = s;
+    out.block = column;
+    out.placed_at = column;
+    out.overhang = std::max(0, -column);
+    if (s.last >= 0) {
+      int gate_column = s.end - row_.gate_columns[size_t(s.last)];
+      for (const auto& g : block_.gates) {
+        int distance = std::abs(g.column + column - gate_column);
+        if (distance <= reach_ && grid_.clash(distance, row_.fingers[size_t(s.last)].l, g.l, g.net == row_.gate[size_t(s.last)]))
+          return false;
+      }
+    }
+    settle(out);
+    return true;
+  }
+};
+
+std::vector<Outcome> LongSearch::run() {
+  const int n = int(row_.fingers.size());
+  const int best = future_breaks(row_, 0, -1);
+  const bool has_block = !block_.gates.empty() || block_.length > 0;
+  layers_.assign(size_t(n + 1), {});
+
+  // Layer 0: nothing laid; the block may hang off the left
+  {
+    std::unordered_map<Key, int, KeyHash> index;
+    State start;
+    add(layers_[0], index, start);
+    if (has_block)
+      for (int column = -(block_.length - 1); column <= widest_jump_; ++column) {
+        State s = start;
+        s.block = column;
+        s.placed_at = column;
+        s.overhang = std::max(0, -column);
+        settle(s);
+        add(layers_[0], index, s);
+      }
+  }
+
+  for (int k = 0; k < n; ++k) {
+    auto& layer = layers_[size_t(k)];
+
+    // Keep the best states of a long row
+    if (layer.size() > beam_) {
+      std::vector<int> order(layer.size());
+      std::iota(order.begin(), order.end(), 0);
+      std::stable_sort(order.begin(), order.end(), [&](int a, int b) { return better(layer[size_t(a)], layer[size_t(b)]); });
+      std::vector<State> kept;
+      for (size_t i = 0; i < beam_; ++i) kept.push_back(layer[size_t(order[i])]);
+      layer = kept;
+    }
+
+    std::unordered_map<Key, int, KeyHash> index;
+    auto& next = layers_[size_t(k + 1)];
+    for (int si = 0; si < int(layer.size()); ++si) {
+      const State s = layer[size_t(si)];
+      for (int f = 0; f < n; ++f) {
+        if (s.used >> f & 1) continue;
+        if (f > 0 && row_.kind[f - 1] == row_.kind[f] && !(s.used >> (f - 1) & 1)) continue;
+        if (!row_.may_follow(s.last, s.used, f)) continue;
+        for (int flip = 0; flip < 2; ++flip) {
+          if (flip && row_.left[f] == row_.right[f]) continue;
+          int from = flip ? row_.right[f] : row_.left[f], to = flip ? row_.left[f] : row_.right[f];
+          bool broken = s.last >= 0 && from != s.end_net;
+          std::uint64_t used = s.used | (std::uint64_t(1) << f);
+          if (s.breaks + broken + future_breaks(row_, used, to) != best) continue;
+          int start = s.last < 0 ? 0 : broken ? s.end + grid_.break_columns : s.end;
+          int gate_column = start + row_.gate_columns[f];
+          State t = s;
+          if (!meet(s, gate_column, row_.gate[f], row_.fingers[size_t(f)].l, t.aligned)) continue;
+          t.used = used;
+          t.last = f;
+          t.flip = flip != 0;
+          t.end = start + 2 * row_.gate_columns[f];
+          t.end_net = to;
+          t.breaks = s.breaks + broken;
+          t.parent = si;
+          t.unit = f * 2 + flip;
+          settle(t);
+          add(next, index, t);
         }
-        at(mask, u, o) = (unsigned char)best;
       }
     }
 
-  // Walk the table, taking the first best step each time
-  std::vector<std::pair<int, int>> order;
-  int best = INT_MAX, bu = 0, bo = 0;
-  for (int u = 0; u < n; ++u)
-    for (int o = 0; o < 2; ++o)
-      if (at(1 << u, u, o) < best) { best = at(1 << u, u, o); bu = u; bo = o; }
-  int mask = 1 << bu;
-  order.push_back({bu, bo});
-  while (mask != states - 1) {
-    auto [u, o] = order.back();
-    const std::string& right = ends(f[u], o).right;
-    int target = at(mask, u, o), nv = -1, np = 0;
-    for (int v = 0; v < n && nv < 0; ++v) {
-      if (mask & (1 << v)) continue;
-      for (int p = 0; p < 2; ++p)
-        if ((ends(f[v], p).left == right ? 0 : 1) + at(mask | (1 << v), v, p) == target) { nv = v; np = p; break; }
+    // The block may go down at the new end of the row
+    if (has_block) {
+      size_t count = next.size();
+      for (size_t si = 0; si < count; ++si) {
+        if (next[si].block != kUnplaced) continue;
+        for (int delta = 0; delta < widest_jump_; ++delta) {
+          State t;
+          if (!place_block(next[si], next[si].end + delta, t)) continue;
+          add(next, index, t);
+        }
+      }
     }
-    order.push_back({nv, np});
-    mask |= 1 << nv;
   }
-  return order;
+
+  // Finished orderings; a block still unplaced goes after the row
+  std::vector<Outcome> out;
+  const auto& last = layers_[size_t(n)];
+  for (int si = 0; si < int(last.size()); ++si) {
+    const State& s = last[size_t(si)];
+    if (has_block && s.block == kUnplaced) continue;
+    Outcome o;
+    int length = n ? s.end + 1 : 0;
+    o.block = s.block == kUnplaced ? kUnplaced : s.placed_at;
+    o.overhang = s.overhang;
+    o.aligned = s.aligned;
+    o.length = length;
+    int right = s.block == kUnplaced ? length : std::max(length, s.placed_at + block_.length);
+    o.width = right + s.overhang;
+
+    // Walk back to the first layer
+    for (int layer = n, at = si; layer > 0; --layer) {
+      const State& x = layers_[size_t(layer)][size_t(at)];
+      o.order.push_back({x.unit / 2, (x.unit % 2) != 0});
+      at = x.parent;
+    }
+    std::reverse(o.order.begin(), o.order.end());
+    out.push_back(o);
+  }
+  return out;
 }
 
-// Greedy order for large rows: extend the chain with the first unit that shares
-std::vector<std::pair<int, int>> greedy_order(const std::vector<Finger>& f) {
-  const int n = int(f.size());
-  std::vector<bool> used(n, false);
-  std::vector<std::pair<int, int>> order;
-  order.push_back({0, 0});
-  used[0] = true;
-  for (int k = 1; k < n; ++k) {
-    auto [u, o] = order.back();
-    const std::string& right = ends(f[u], o).right;
-    int nv = -1, np = 0;
-    for (int v = 0; v < n && nv < 0; ++v) {
-      if (used[v]) continue;
-      for (int p = 0; p < 2; ++p)
-        if (ends(f[v], p).left == right) { nv = v; np = p; break; }
+// Columns of a row laid from its ordering, starting at column offset
+Row build_row(const RowProblem& p, const std::vector<Unit>& units, const Grid& grid, int offset, int width) {
+  Row row;
+  row.pmos = p.pmos;
+  row.columns.assign(size_t(offset), Column{});
+  auto add = [&](ColumnKind kind, const std::string& net, int finger, Coord w) {
+    Column c;
+    c.kind = kind;
+    c.net = net;
+    c.finger = finger;
+    c.w = w;
+    row.columns.push_back(c);
+  };
+  for (size_t k = 0; k < units.size(); ++k) {
+    Finger f = p.fingers[size_t(units[k].finger)];
+    if (units[k].flip) std::swap(f.left, f.right);
+    int gate_columns = p.gate_columns[size_t(units[k].finger)];
+    if (k == 0 || row.columns.back().net != f.left) {
+      if (k > 0) {
+        ++row.breaks;
+        for (int e = 1; e < grid.break_columns; ++e) add(ColumnKind::Empty, "", -1, 0);
+      }
+      add(ColumnKind::Diffusion, f.left, -1, f.w);
+    } else {
+      row.columns.back().w = std::max(row.columns.back().w, f.w);
     }
-    if (nv < 0)
-      for (int v = 0; v < n; ++v)
-        if (!used[v]) { nv = v; break; }
-    order.push_back({nv, np});
-    used[nv] = true;
+    int index = int(row.fingers.size());
+    row.fingers.push_back(f);
+    for (int e = 1; e < gate_columns; ++e) add(ColumnKind::Diffusion, "", -1, f.w);
+    add(ColumnKind::Gate, f.gate, index, f.w);
+    for (int e = 1; e < gate_columns; ++e) add(ColumnKind::Diffusion, "", -1, f.w);
+    add(ColumnKind::Diffusion, f.right, -1, f.w);
   }
-  return order;
+  row.columns.resize(size_t(std::max<int>(width, int(row.columns.size()))));
+  return row;
 }
 
-Coord ceil_div(Coord a, Coord b) { return (a + b - 1) / b; }
+RowProblem make_problem(const std::vector<Finger>& fingers, bool pmos, const Grid& grid, std::map<std::string, int>& nets) {
+  RowProblem p;
+  p.pmos = pmos;
+  p.fingers = fingers;
+  auto id = [&](const std::string& net) {
+    auto it = nets.find(net);
+    if (it != nets.end()) return it->second;
+    int v = int(nets.size());
+    nets[net] = v;
+    return v;
+  };
+  for (size_t k = 0; k < fingers.size(); ++k) {
+    const auto& f = fingers[k];
+    p.left.push_back(id(f.left));
+    p.right.push_back(id(f.right));
+    p.gate.push_back(id(f.gate));
+    p.gate_columns.push_back(grid.gate_columns(f.l));
+    bool same = k > 0 && f.gate == fingers[k - 1].gate && f.left == fingers[k - 1].left &&
+                f.right == fingers[k - 1].right && f.w == fingers[k - 1].w && f.l == fingers[k - 1].l;
+    p.kind.push_back(same ? p.kind.back() : int(k));
+  }
+  if (fingers.size() > 64) throw Error("a row holds more than 64 fingers");
+  p.nets = int(nets.size());
+  if (p.nets > 128) throw Error("a cell holds more than 128 nets");
+
+  // Connected parts of the row's diffusion graph, numbered in finger order
+  std::vector<int> parent(size_t(p.nets));
+  std::iota(parent.begin(), parent.end(), 0);
+  std::function<int(int)> find = [&](int v) { return parent[size_t(v)] == v ? v : parent[size_t(v)] = find(parent[size_t(v)]); };
+  for (size_t k = 0; k < fingers.size(); ++k) parent[size_t(find(p.left[k]))] = find(p.right[k]);
+  std::map<int, int> number;
+  for (size_t k = 0; k < fingers.size(); ++k) {
+    int root = find(p.left[k]);
+    if (!number.count(root)) {
+      number[root] = int(p.part_mask.size());
+      p.part_mask.push_back(0);
+    }
+    p.part.push_back(number[root]);
+    p.part_mask[size_t(number[root])] |= std::uint64_t(1) << k;
+  }
+  return p;
+}
+
+// Sum over nets of the columns between a net's first and last use
+long wiring_of(const Placement& pl) {
+  std::map<std::string, std::pair<int, int>> span;
+  for (const Row* row : {&pl.nmos, &pl.pmos})
+    for (int c = 0; c < int(row->columns.size()); ++c) {
+      const auto& net = row->columns[size_t(c)].net;
+      if (net.empty()) continue;
+      auto it = span.find(net);
+      if (it == span.end()) span[net] = {c, c};
+      else it->second = {std::min(it->second.first, c), std::max(it->second.second, c)};
+    }
+  long total = 0;
+  for (const auto& [net, s] : span) total += s.second - s.first;
+  return total;
+}
+
+std::string signature(const Placement& pl) {
+  std::string s;
+  for (const Row* row : {&pl.nmos, &pl.pmos}) {
+    for (const auto& c : row->columns)
+      s += std::to_string(int(c.kind)) + ":" + c.net + ":" + std::to_string(c.w) + " ";
+    s += "|";
+  }
+  return s;
+}
 
 }  // namespace
 
@@ -115,145 +513,154 @@ std::vector<Finger> make_fingers(const CellSpec& spec, const Rules& rules, bool 
       f.w = (units / nf + (k < units % nf ? 1 : 0)) * grid;
       f.l = d.l;
       f.gate = d.gate;
-      f.left = d.source;
-      f.right = d.drain;
+      f.left = std::min(d.source, d.drain);
+      f.right = std::max(d.source, d.drain);
       if (f.w < narrowest) throw Error("device " + d.name + " is too narrow for a contact in each finger");
+      if (f.w > band_height) throw Error("device " + d.name + " does not fit its band in " + std::to_string(nf) + " fingers");
       fingers.push_back(f);
     }
   }
+
+  // Order by what the circuit says, never by device name or listing order
+  std::stable_sort(fingers.begin(), fingers.end(), [](const Finger& a, const Finger& b) {
+    return std::tie(a.gate, a.left, a.right, a.w, a.l) < std::tie(b.gate, b.left, b.right, b.w, b.l);
+  });
   return fingers;
 }
 
 Row order_row(std::vector<Finger> fingers, bool pmos, const Rules& rules) {
-  Row row;
-  row.pmos = pmos;
-  if (fingers.empty()) return row;
-
-  // Sort into canonical order, so that the input order never matters
-  std::sort(fingers.begin(), fingers.end(), [](const Finger& a, const Finger& b) {
-    return a.name != b.name ? a.name < b.name : a.index < b.index;
-  });
-  row.exact = int(fingers.size()) <= rules.generator_int("exact_search_limit");
-  auto order = row.exact ? exact_order(fingers) : greedy_order(fingers);
-
-  // Columns between islands and between a contact and a gate
-  Coord pitch = rules.length("metal2_pitch");
-  Coord edge = rules.rule("Cnt.a") / 2 + rules.rule("Cnt.c");
-  Coord island_gap = std::max({2 * edge + rules.rule("Act.b"), rules.rule("M1.a") + rules.rule("M1.b"),
-                               rules.rule("Cnt.a") + rules.rule("Cnt.b")});
-  int break_columns = int(ceil_div(island_gap, pitch));
-
-  auto add = [&](ColumnKind kind, const std::string& net, int finger, Coord w) {
-    Column c;
-    c.kind = kind;
-    c.net = net;
-    c.finger = finger;
-    c.w = w;
-    row.columns.push_back(c);
-  };
-  for (size_t k = 0; k < order.size(); ++k) {
-    auto [u, o] = order[k];
-    Finger f = fingers[u];
-    if (o) std::swap(f.left, f.right);
-    int gate_columns = int(ceil_div(f.l / 2 + rules.rule("Cnt.f") + rules.rule("Cnt.a") / 2, pitch));
-    if (k == 0 || row.columns.back().net != f.left) {
-      if (k > 0) {
-        ++row.breaks;
-        for (int e = 1; e < break_columns; ++e) add(ColumnKind::Empty, "", -1, 0);
-      }
-      add(ColumnKind::Diffusion, f.left, -1, f.w);
-    } else {
-      row.columns.back().w = std::max(row.columns.back().w, f.w);
-    }
-    int index = int(row.fingers.size());
-    row.fingers.push_back(f);
-    for (int e = 1; e < gate_columns; ++e) add(ColumnKind::Diffusion, "", -1, f.w);
-    add(ColumnKind::Gate, f.gate, index, f.w);
-    for (int e = 1; e < gate_columns; ++e) add(ColumnKind::Diffusion, "", -1, f.w);
-    add(ColumnKind::Diffusion, f.right, -1, f.w);
-  }
+  Grid grid(rules);
+  std::map<std::string, int> nets;
+  RowProblem p = make_problem(fingers, pmos, grid, nets);
+  Laid none;
+  bool exact = int(fingers.size()) <= rules.generator_int("exact_search_limit");
+  size_t beam = exact ? SIZE_MAX : size_t(rules.generator_int("beam_width"));
+  auto outcomes = LongSearch(p, none, grid, beam).run();
+  if (outcomes.empty()) throw Error("no ordering of the row was found");
+  Row row = build_row(p, outcomes.front().order, grid, 0, outcomes.front().length);
+  row.exact = exact;
   return row;
 }
 
-namespace {
+std::vector<Placement> place_all(const CellSpec& spec, const Rules& rules) {
+  Grid grid(rules);
+  std::map<std::string, int> nets;
+  auto nf = make_fingers(spec, rules, false), pf = make_fingers(spec, rules, true);
+  if (nf.empty() && pf.empty()) throw Error("cell " + spec.name + " has no devices to place");
 
-// Gate columns of the two rows that would crowd each other's contacts
-bool gates_clash(const Row& n, const Row& p, int shift, const Rules& rules) {
-  Coord pitch = rules.length("metal2_pitch");
-  Coord space = rules.rule("Gat.b");
-  for (size_t i = 0; i < n.columns.size(); ++i) {
-    if (n.columns[i].kind != ColumnKind::Gate) continue;
-    for (size_t j = 0; j < p.columns.size(); ++j) {
-      if (p.columns[j].kind != ColumnKind::Gate) continue;
-      long distance = std::labs(long(i) - (long(j) + shift));
-      if (distance == 0 && n.columns[i].net == p.columns[j].net) continue;
-      Coord half = (n.fingers[n.columns[i].finger].l + p.fingers[p.columns[j].finger].l) / 2;
-      if (Coord(distance) * pitch - half < space) return true;
+  // The row with fewer fingers is laid as a block over the other
+  bool p_short = pf.size() <= nf.size();
+  RowProblem shorter = make_problem(p_short ? pf : nf, p_short, grid, nets);
+  RowProblem longer = make_problem(p_short ? nf : pf, !p_short, grid, nets);
+  const int limit = rules.generator_int("exact_search_limit");
+  const size_t beam = size_t(rules.generator_int("beam_width"));
+  const size_t choices = size_t(rules.generator_int("placement_choices"));
+
+  bool complete = true;
+  auto blocks = all_orders(shorter, size_t(rules.generator_int("block_orders")), complete);
+  bool long_exact = int(longer.fingers.size()) <= limit;
+
+  struct Ranked {
+    Placement placement;
+    int width, aligned;
+    long wiring;
+    size_t order;
+  };
+  std::vector<Ranked> ranked;
+  std::map<std::string, bool> seen;
+  auto keep = [&](const std::vector<Unit>& order, int length, int overhang, int block_column, int width, int aligned,
+                  size_t b) {
+    Row long_row = build_row(longer, order, grid, overhang, width);
+    int block_at = block_column == kUnplaced ? overhang + length : block_column + overhang;
+    Row short_row = build_row(shorter, blocks[b], grid, block_at, width);
+    Placement pl;
+    pl.nmos = p_short ? long_row : short_row;
+    pl.pmos = p_short ? short_row : long_row;
+    pl.columns = int(std::max(pl.nmos.columns.size(), pl.pmos.columns.size()));
+    pl.nmos.columns.resize(size_t(pl.columns));
+    pl.pmos.columns.resize(size_t(pl.columns));
+    pl.aligned = aligned;
+    pl.wiring = wiring_of(pl);
+    std::string key = signature(pl);
+    if (seen.count(key)) return;
+    seen[key] = true;
+    ranked.push_back({pl, pl.columns, aligned, pl.wiring, ranked.size()});
+  };
+
+  for (size_t b = 0; b < blocks.size(); ++b) {
+    Laid block = lay(shorter, blocks[b], grid);
+    auto outcomes = LongSearch(longer, block, grid, long_exact ? SIZE_MAX : beam).run();
+    std::stable_sort(outcomes.begin(), outcomes.end(), [](const Outcome& x, const Outcome& y) {
+      return std::tie(x.width, y.aligned) < std::tie(y.width, x.aligned);
+    });
+    if (outcomes.size() > choices) outcomes.resize(choices);
+    for (const auto& o : outcomes) {
+      keep(o.order, o.length, o.overhang, o.block, o.width, o.aligned, b);
+
+      // Rearrange whole connected parts for shorter wiring; the part under the block keeps its turn
+      std::vector<std::vector<Unit>> parts;
+      for (const auto& u : o.order) {
+        if (parts.empty() || longer.part[size_t(u.finger)] != longer.part[size_t(parts.back().back().finger)]) parts.push_back({});
+        parts.back().push_back(u);
+      }
+      const int k = int(parts.size());
+      const bool inside = o.block != kUnplaced && o.overhang == 0 && o.width == o.length;
+      if (k < 2 || k > 5 || !inside) continue;
+      std::vector<int> starts;
+      int column = 0;
+      for (const auto& part : parts) {
+        starts.push_back(column);
+        column += lay(longer, part, grid).length + grid.break_columns - 1;
+      }
+      int carrier = 0;
+      for (int i = 0; i < k; ++i)
+        if (starts[size_t(i)] <= o.block) carrier = i;
+      std::vector<int> perm(static_cast<size_t>(k));
+      std::iota(perm.begin(), perm.end(), 0);
+      do {
+        for (int flips = 0; flips < (1 << k); ++flips) {
+          if (flips >> carrier & 1) continue;
+          std::vector<Unit> order;
+          int block_column = 0, at = 0;
+          for (int i : perm) {
+            std::vector<Unit> part = parts[size_t(i)];
+            if (flips >> i & 1) {
+              std::reverse(part.begin(), part.end());
+              for (auto& u : part) u.flip = !u.flip;
+            }
+            if (i == carrier) block_column = at + o.block - starts[size_t(carrier)];
+            order.insert(order.end(), part.begin(), part.end());
+            at += lay(longer, part, grid).length + grid.break_columns - 1;
+          }
+          keep(order, o.length, 0, block_column, o.width, o.aligned, b);
+        }
+      } while (std::next_permutation(perm.begin(), perm.end()));
     }
   }
-  return false;
-}
-
-void shift_row(Row& row, int by) {
-  std::vector<Column> columns(size_t(std::max(by, 0)));
-  columns.insert(columns.end(), row.columns.begin(), row.columns.end());
-  row.columns = columns;
-}
-
-}  // namespace
-
-Placement place(const CellSpec& spec, const Rules& rules) {
-  Placement pl;
-  pl.nmos = order_row(make_fingers(spec, rules, false), false, rules);
-  pl.pmos = order_row(make_fingers(spec, rules, true), true, rules);
-
-  // Choose the pMOS row's direction and shift: most shared gate columns, then narrowest,
-  // then as ordered, then smallest shift
-  int ln = int(pl.nmos.columns.size()), lp = int(pl.pmos.columns.size());
-  int best_shift = 0, best_aligned = -1, best_width = INT_MAX;
-  bool best_reversed = false;
-  Row reversed = pl.pmos;
-  std::reverse(reversed.columns.begin(), reversed.columns.end());
-  for (bool flip : {false, true}) {
-    const Row& p = flip ? reversed : pl.pmos;
-    for (int d = 0; d <= ln + lp; ++d)
-      for (int shift : {d, -d}) {
-        if (d == 0 && shift != d) continue;
-        if (gates_clash(pl.nmos, p, shift, rules)) continue;
-        int aligned = 0;
-        for (int j = 0; j < lp; ++j) {
-          int i = j + shift;
-          if (i < 0 || i >= ln) continue;
-          const auto& a = pl.nmos.columns[i];
-          const auto& b = p.columns[j];
-          if (a.kind == ColumnKind::Gate && b.kind == ColumnKind::Gate && a.net == b.net) ++aligned;
-        }
-        int width = std::max(ln, lp + shift) - std::min(0, shift);
-        if (aligned > best_aligned || (aligned == best_aligned && width < best_width)) {
-          best_aligned = aligned;
-          best_width = width;
-          best_shift = shift;
-          best_reversed = flip;
-        }
-      }
-  }
-  if (best_reversed) pl.pmos = reversed;
-  if (best_shift >= 0) shift_row(pl.pmos, best_shift);
-  else shift_row(pl.nmos, -best_shift);
-  pl.columns = int(std::max(pl.nmos.columns.size(), pl.pmos.columns.size()));
-  pl.nmos.columns.resize(size_t(pl.columns));
-  pl.pmos.columns.resize(size_t(pl.columns));
+  if (ranked.empty()) throw Error("cell " + spec.name + " has no placement without crowded gates");
+  std::stable_sort(ranked.begin(), ranked.end(), [](const Ranked& a, const Ranked& b) {
+    return std::tie(a.width, b.aligned, a.wiring, a.order) < std::tie(b.width, a.aligned, b.wiring, b.order);
+  });
 
   // Contact every diffusion whose net reaches anything but its own strip
-  std::map<std::string, int> uses;
-  for (const Row* row : {&pl.nmos, &pl.pmos})
-    for (const auto& c : row->columns)
-      if (!c.net.empty()) ++uses[c.net];
-  for (Row* row : {&pl.nmos, &pl.pmos})
-    for (auto& c : row->columns)
-      if (c.kind == ColumnKind::Diffusion && !c.net.empty())
-        c.contacted = spec.pin(c.net) != nullptr || uses[c.net] > 1;
-  return pl;
+  std::vector<Placement> out;
+  for (size_t k = 0; k < ranked.size() && out.size() < choices; ++k) {
+    Placement pl = ranked[k].placement;
+    (p_short ? pl.nmos : pl.pmos).exact = long_exact;
+    (p_short ? pl.pmos : pl.nmos).exact = complete && int(shorter.fingers.size()) <= limit;
+    std::map<std::string, int> uses;
+    for (const Row* row : {&pl.nmos, &pl.pmos})
+      for (const auto& c : row->columns)
+        if (!c.net.empty()) ++uses[c.net];
+    for (Row* row : {&pl.nmos, &pl.pmos})
+      for (auto& c : row->columns)
+        if (c.kind == ColumnKind::Diffusion && !c.net.empty())
+          c.contacted = spec.pin(c.net) != nullptr || uses[c.net] > 1;
+    out.push_back(pl);
+  }
+  return out;
 }
+
+Placement place(const CellSpec& spec, const Rules& rules) { return place_all(spec, rules).front(); }
 
 }  // namespace oxtrel

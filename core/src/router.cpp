@@ -60,9 +60,12 @@ class Router {
   std::vector<std::vector<char>> edge_ok_[3];
   std::vector<std::vector<std::vector<int>>> groups_;  // per net: node lists of joined fixed shapes
   std::vector<char> access_;                            // Metal1 nodes that are pin access points
+  std::vector<std::vector<char>> m2_blocked_;           // per net: 1 where Metal2 costs more, 2 where it may not go
+  std::vector<char> pin_guarded_;                       // per net: a pin whose access points are held outright
   std::vector<double> history_;
   std::vector<int> occupancy_;
   Coord hw1_ = 0, hw2_ = 0;
+  int m2_step_ = 2;
   std::pair<Coord, Coord> keepout_;
 
   void build_grid();
@@ -81,6 +84,7 @@ class Router {
   };
   NetRoute route_net(int net, double present);
   bool has_access(int net, const NetRoute& route) const;
+  bool keep_access_clear(const std::vector<NetRoute>& routes, bool routed);
 };
 
 void Router::build_grid() {
@@ -93,6 +97,7 @@ void Router::build_grid() {
   for (int j = 0; j < grid_.tracks; ++j) grid_.y.push_back(tpitch * j);
   hw1_ = rules_.rule("M1.a") / 2;
   hw2_ = rules_.rule("M2.a") / 2;
+  m2_step_ = rules_.count("metal2_row_step");
   keepout_ = phase_keepout(rules_);
 }
 
@@ -123,6 +128,10 @@ bool Router::box_ok(int net, const Box& box, int layer, bool connects) const {
     bool same = net_id_.at(f.net) == net;
     if (same && box.overlaps(f.box)) continue;
     if (same && connects && box.touches(f.box)) continue;
+
+    // A gap straight across to the net's own shape can be bridged afterwards, a corner gap cannot
+    bool facing = (box.x0 < f.box.x1 && f.box.x0 < box.x1) || (box.y0 < f.box.y1 && f.box.y0 < box.y1);
+    if (same && facing) continue;
     if (too_close(box, f.box, spacing_to(f, rules_))) return false;
   }
   return true;
@@ -131,10 +140,11 @@ bool Router::box_ok(int net, const Box& box, int layer, bool connects) const {
 std::vector<int> Router::neighbours(int v) const {
   std::vector<int> out;
   int L = grid_.layer(v), j = grid_.track(v), i = grid_.column(v);
+  int step = L == M1 ? 1 : m2_step_;
   if (i > 0) out.push_back(grid_.id(L, j, i - 1));
   if (i + 1 < grid_.columns) out.push_back(grid_.id(L, j, i + 1));
-  if (j > 0) out.push_back(grid_.id(L, j - 1, i));
-  if (j + 1 < grid_.tracks) out.push_back(grid_.id(L, j + 1, i));
+  if (j >= step) out.push_back(grid_.id(L, j - step, i));
+  if (j + step < grid_.tracks) out.push_back(grid_.id(L, j + step, i));
   out.push_back(grid_.id(1 - L, j, i));
   return out;
 }
@@ -151,7 +161,8 @@ bool Router::edge_allowed(int net, int u, int v) const {
 double Router::step_cost(int u, int v) const {
   if (grid_.layer(u) != grid_.layer(v))
     return rules_.generator_real("via_cost") * double(rules_.length("metal1_pitch"));
-  Coord length = grid_.column(u) == grid_.column(v) ? rules_.length("metal1_pitch") : rules_.length("metal2_pitch");
+  Coord length = grid_.column(u) == grid_.column(v) ? std::llabs(grid_.y[grid_.track(u)] - grid_.y[grid_.track(v)])
+                                                    : rules_.length("metal2_pitch");
   return double(length) * (grid_.layer(u) == M2 ? rules_.generator_real("metal2_cost") : 1.0);
 }
 
@@ -171,21 +182,30 @@ std::vector<int> Router::search(int net, const std::vector<int>& from, const std
     }
     return best;
   };
-  std::vector<double> cost(size_t(n), std::numeric_limits<double>::infinity());
-  std::vector<int> parent(size_t(n), -1);
+
+  // States are a node and the direction it was entered in (0 along a row, 1 along a column, 2 by a via), so
+  // that a turn costs extra and wires stay straight instead of stepping diagonally
+  const double bend = rules_.generator_real("bend_cost") * double(rules_.length("metal1_pitch"));
+  const double crowding = rules_.generator_real("access_cost") * double(rules_.length("metal1_pitch"));
+  auto direction = [&](int u, int v) {
+    return grid_.layer(u) != grid_.layer(v) ? 2 : grid_.track(u) == grid_.track(v) ? 0 : 1;
+  };
+  std::vector<double> cost(size_t(n) * 3, std::numeric_limits<double>::infinity());
+  std::vector<int> parent(size_t(n) * 3, -1);
   using Item = std::pair<double, int>;
   std::priority_queue<Item, std::vector<Item>, std::greater<Item>> open;
   for (int v : from) {
-    cost[size_t(v)] = 0;
-    open.push({heuristic(v), v});
+    cost[size_t(v) * 3 + 2] = 0;
+    open.push({heuristic(v), v * 3 + 2});
   }
   while (!open.empty()) {
-    auto [f, u] = open.top();
+    auto [f, state] = open.top();
     open.pop();
-    if (f - heuristic(u) > cost[size_t(u)] + 1e-6) continue;
+    int u = state / 3, entered = state % 3;
+    if (f - heuristic(u) > cost[size_t(state)] + 1e-6) continue;
     if (target[size_t(u)]) {
       std::vector<int> path;
-      for (int v = u; v != -1; v = parent[size_t(v)]) path.push_back(v);
+      for (int x = state; x != -1; x = parent[size_t(x)]) path.push_back(x / 3);
       std::reverse(path.begin(), path.end());
       return path;
     }
@@ -193,13 +213,17 @@ std::vector<int> Router::search(int net, const std::vector<int>& from, const std
       if (!edge_allowed(net, u, v)) continue;
       bool is_target = target[size_t(v)] != 0;
       if (!is_target && !wire_ok_[size_t(net)][size_t(v)]) continue;
+      if (grid_.layer(v) == M2 && m2_blocked_[size_t(net)][size_t(v)] == 2) continue;
       if (grid_.layer(u) != grid_.layer(v) && (!via_ok_[size_t(net)][size_t(u)] || !via_ok_[size_t(net)][size_t(v)])) continue;
+      int d = direction(u, v);
       double congestion = (1.0 + history_[size_t(v)]) * (1.0 + present * occupancy_[size_t(v)]);
-      double c = cost[size_t(u)] + step_cost(u, v) * congestion;
-      if (c + 1e-9 < cost[size_t(v)]) {
-        cost[size_t(v)] = c;
-        parent[size_t(v)] = u;
-        open.push({c + heuristic(v), v});
+      double c = cost[size_t(state)] + step_cost(u, v) * congestion + (d != 2 && entered != 2 && d != entered ? bend : 0.0);
+      if (grid_.layer(v) == M2 && m2_blocked_[size_t(net)][size_t(v)] == 1) c += crowding;
+      int next = v * 3 + d;
+      if (c + 1e-9 < cost[size_t(next)]) {
+        cost[size_t(next)] = c;
+        parent[size_t(next)] = state;
+        open.push({c + heuristic(v), next});
       }
     }
   }
@@ -290,6 +314,61 @@ Router::NetRoute Router::route_net(int net, double present) {
   return out;
 }
 
+// Marks where other nets' Metal2 would crowd a pin's access points: a cost at first, and a block for a pin
+// that was left with fewer than two clear points. True when every pin keeps two.
+bool Router::keep_access_clear(const std::vector<NetRoute>& routes, bool routed) {
+  bool clear = true;
+  for (const auto& pin : problem_.pin_nets) {
+    auto it = net_id_.find(pin);
+    if (it == net_id_.end()) continue;
+    int owner = it->second;
+    std::vector<int> points;
+    for (const auto& group : groups_[size_t(owner)])
+      for (int v : group)
+        if (access_[size_t(v)]) points.push_back(v);
+    for (int v : routes[size_t(owner)].nodes)
+      if (grid_.layer(v) == M1 && access_[size_t(v)]) points.push_back(v);
+    std::sort(points.begin(), points.end());
+    points.erase(std::unique(points.begin(), points.end()), points.end());
+
+    // Metal2 on the point's own track or the tracks beside it comes within M2.b of the landing pad
+    std::vector<std::vector<int>> near(points.size());
+    for (size_t p = 0; p < points.size(); ++p) {
+      int v = points[p];
+      Box pad = via_pad("Metal2", grid_.x[grid_.column(v)], grid_.y[grid_.track(v)], rules_);
+      for (int dj = -1; dj <= 1; ++dj) {
+        int j = grid_.track(v) + dj;
+        if (j < 0 || j >= grid_.tracks) continue;
+        int m2 = grid_.id(M2, j, grid_.column(v));
+        Coord space = rules_.rule("M2.b");
+        if (too_close(pad, wire_box(m2), space) || too_close(pad, via_box(m2), space)) near[p].push_back(m2);
+      }
+    }
+    if (routed) {
+      int kept = 0;
+      for (size_t p = 0; p < points.size(); ++p) {
+        bool crowded = false;
+        for (int net = 0; net < int(net_name_.size()) && !crowded; ++net) {
+          if (net == owner) continue;
+          for (int m2 : near[p])
+            if (std::binary_search(routes[size_t(net)].nodes.begin(), routes[size_t(net)].nodes.end(), m2)) crowded = true;
+        }
+        kept += !crowded;
+      }
+      if (kept < 2 && !pin_guarded_[size_t(owner)]) {
+        pin_guarded_[size_t(owner)] = 1;
+        clear = false;
+      }
+    }
+    char level = pin_guarded_[size_t(owner)] ? 2 : 1;
+    for (const auto& list : near)
+      for (int m2 : list)
+        for (int net = 0; net < int(net_name_.size()); ++net)
+          if (net != owner) m2_blocked_[size_t(net)][size_t(m2)] = std::max(m2_blocked_[size_t(net)][size_t(m2)], level);
+  }
+  return clear;
+}
+
 RouteResult Router::run() {
   build_grid();
   const int n = grid_.size();
@@ -326,6 +405,9 @@ RouteResult Router::run() {
         edge_ok_[0][size_t(k)][size_t(v)] = box_ok(k, edge_box(v, v + 1), L, true);
       if (j + 1 < grid_.tracks && L == M1)
         edge_ok_[1][size_t(k)][size_t(v)] = box_ok(k, edge_box(v, grid_.id(L, j + 1, i)), L, true);
+      if (j + m2_step_ < grid_.tracks && L == M2 && wire_ok_[size_t(k)][size_t(v)] &&
+          wire_ok_[size_t(k)][size_t(grid_.id(L, j + m2_step_, i))])
+        edge_ok_[1][size_t(k)][size_t(v)] = box_ok(k, edge_box(v, grid_.id(L, j + m2_step_, i)), L, true);
       if (L == M1) edge_ok_[2][size_t(k)][size_t(v)] = via_ok_[size_t(k)][size_t(v)] &&
                                                        via_ok_[size_t(k)][size_t(grid_.id(M2, j, i))];
     }
@@ -366,40 +448,50 @@ RouteResult Router::run() {
   for (int v = 0; v < grid_.columns * grid_.tracks; ++v)
     if (std::find(access_y.begin(), access_y.end(), grid_.y[grid_.track(v)]) != access_y.end()) access_[size_t(v)] = 1;
 
-  // Negotiated congestion
-  history_.assign(size_t(n), 0.0);
-  occupancy_.assign(size_t(n), 0);
-  std::vector<NetRoute> routes{size_t(nets)};
-  double present = rules_.generator_real("router_present_factor");
-  int limit = rules_.generator_int("router_iterations");
+  // Keep other nets' Metal2 off the access points of each pin's own shapes
+  m2_blocked_.assign(size_t(nets), std::vector<char>(size_t(n), 0));
+  pin_guarded_.assign(size_t(nets), 0);
+  std::vector<NetRoute> fixed_only(static_cast<size_t>(nets));
+  keep_access_clear(fixed_only, false);
+
+  // Negotiated congestion, again whenever a pin's wiring gains access points that other Metal2 crowds
+  std::vector<NetRoute> routes;
   RouteResult result;
   std::vector<int> order;
   for (const auto& name : problem_.nets) order.push_back(net_id_[name]);
-  bool clean = false;
-  for (int it = 1; it <= limit && !clean; ++it) {
-    for (int net : order) {
-      for (int v : routes[size_t(net)].nodes) --occupancy_[size_t(v)];
-      routes[size_t(net)] = route_net(net, present);
-      for (int v : routes[size_t(net)].nodes) ++occupancy_[size_t(v)];
-    }
-    clean = true;
-    for (int v = 0; v < n; ++v)
-      if (occupancy_[size_t(v)] > 1) {
-        clean = false;
-        history_[size_t(v)] += rules_.generator_real("router_history_factor");
+  const int limit = rules_.generator_int("router_iterations");
+  const int rounds = rules_.generator_int("router_rounds");
+  for (int round = 1;; ++round) {
+    history_.assign(size_t(n), 0.0);
+    occupancy_.assign(size_t(n), 0);
+    routes.assign(size_t(nets), NetRoute{});
+    double present = rules_.generator_real("router_present_factor");
+    bool clean = false;
+    for (int it = 1; it <= limit && !clean; ++it) {
+      for (int net : order) {
+        for (int v : routes[size_t(net)].nodes) --occupancy_[size_t(v)];
+        routes[size_t(net)] = route_net(net, present);
+        for (int v : routes[size_t(net)].nodes) ++occupancy_[size_t(v)];
       }
-    present *= 2.0;
-    result.iterations = it;
-  }
-  if (!clean) {
-    std::ostringstream out;
-    out << "nets cannot be routed without overlap:";
-    std::vector<std::string> names;
-    for (int net : order)
-      for (int v : routes[size_t(net)].nodes)
-        if (occupancy_[size_t(v)] > 1) { names.push_back(net_name_[size_t(net)]); break; }
-    for (const auto& s : names) out << " " << s;
-    throw Error(out.str());
+      clean = true;
+      for (int v = 0; v < n; ++v)
+        if (occupancy_[size_t(v)] > 1) {
+          clean = false;
+          history_[size_t(v)] += rules_.generator_real("router_history_factor");
+        }
+      present *= rules_.generator_real("router_present_growth");
+      result.iterations = it;
+    }
+    if (!clean) {
+      std::ostringstream out;
+      out << "nets cannot be routed without overlap:";
+      for (int net : order)
+        for (int v : routes[size_t(net)].nodes)
+          if (occupancy_[size_t(v)] > 1) { out << " " << net_name_[size_t(net)]; break; }
+      throw Error(out.str());
+    }
+    if (keep_access_clear(routes, true)) break;
+    if (round == rounds) throw Error("Metal2 keeps crowding pin access points after " + std::to_string(rounds) + " rounds");
   }
 
   // Draw wires and vias

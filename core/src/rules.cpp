@@ -23,9 +23,10 @@ const char* const kRequiredTemplate[] = {
     "phi_pin_y", "phi_pin_width", "access_y", "metal1_pitch", "metal2_pitch", "metal2_offset",
     "metal2_row_step", "tap_sites", "tie_size", "tie_inset", "tap_spacing_max", "cell_width_max"};
 
-const char* const kRequiredGenerator[] = {"exact_search_limit", "router_iterations",
-                                          "router_present_factor", "router_history_factor",
-                                          "via_cost", "metal2_cost"};
+const char* const kRequiredGenerator[] = {"exact_search_limit", "beam_width", "block_orders",
+                                          "placement_choices", "router_iterations", "router_rounds",
+                                          "router_present_factor", "router_present_growth", "router_history_factor",
+                                          "via_cost", "bend_cost", "access_cost", "metal2_cost"};
 
 const char* const kRequiredLayers[] = {"Activ", "GatPoly", "Cont", "Metal1", "Metal1_pin",
                                        "Metal1_text", "Metal2", "Via1", "pSD", "DigiBnd",

@@ -33,19 +33,24 @@ struct Row {
   std::vector<Finger> fingers;   // in placed order
   std::vector<Column> columns;
   int breaks = 0;
-  bool exact = false;            // true when the exact search ordered it
+  bool exact = false;            // true when every ordering of the row was weighed
 };
 
 struct Placement {
   Row nmos, pmos;
   int columns = 0;
+  int aligned = 0;               // gate columns shared by both rows
+  long wiring = 0;               // sum over nets of the columns each one spans
 };
 
-// Orders one row's fingers for diffusion sharing, then lays them on columns
+// Splits devices into fingers that fit the band, in an order that depends only on the circuit
+std::vector<Finger> make_fingers(const CellSpec& spec, const Rules& rules, bool pmos);
+
+// Orders one row alone for diffusion sharing
 Row order_row(std::vector<Finger> fingers, bool pmos, const Rules& rules);
 
-// Splits devices into fingers that fit the band
-std::vector<Finger> make_fingers(const CellSpec& spec, const Rules& rules, bool pmos);
+// Placements of both rows ordered together, best first
+std::vector<Placement> place_all(const CellSpec& spec, const Rules& rules);
 
 Placement place(const CellSpec& spec, const Rules& rules);
 

@@ -1,0 +1,17 @@
+# A RECT coordinate that is not a number
+VERSION 5.8 ;
+
+MACRO CASE
+  CLASS CORE ;
+  SIZE 1.440 BY 6.720 ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.160 0.520 0.32O 1.160 ;
+    END
+  END A
+END CASE
+
+END LIBRARY

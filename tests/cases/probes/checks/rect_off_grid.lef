@@ -1,0 +1,17 @@
+# A RECT coordinate off the 1 nm database unit
+VERSION 5.8 ;
+
+MACRO CASE
+  CLASS CORE ;
+  SIZE 1.440 BY 6.720 ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.160 0.520 0.3205 1.160 ;
+    END
+  END A
+END CASE
+
+END LIBRARY

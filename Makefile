@@ -96,6 +96,7 @@ lef: cells
 include char/char.mk
 include scripts/views.mk
 include block/block.mk
+include scripts/probes.mk
 
 # Every view that is built from the layouts, into build/
 views: cells extract liberty verilog-built datasheets-built

@@ -20,16 +20,16 @@ LENGTH_RULES = ("M1.a", "M1.b", "M2.a", "M2.b", "M2.c", "M2.c1", "V1.a", "V1.b",
 ALL_SOURCES = sorted(path.stem for path in PROBES.glob("*.cell"))
 SIGNED = [name for name in ALL_SOURCES if name != RENAMED]
 
-# Widest allowed width in sites. None marks a probe that no run of the core has
-# generated yet. When a number goes in, name the run that measured it here.
+# Widest allowed width in sites, as `make probes` measured them with both MOS rows in one tier each,
+# in the change that ordered the rows together. A probe that grows wider, or stops generating, fails.
 WIDTH_RECORD = {
-    "PROBE_AOI21": None,
-    "PROBE_CPAL_AND2": None,
-    "PROBE_CPAL_AO21": None,
-    "PROBE_CPAL_BUF_F16": None,
-    "PROBE_CPAL_BUF_W1": None,
-    "PROBE_CPAL_BUF_W4": None,
-    "PROBE_CPAL_XOR2": None,
+    "PROBE_AOI21": 7,
+    "PROBE_CPAL_AND2": 25,
+    "PROBE_CPAL_AO21": 35,
+    "PROBE_CPAL_BUF_F16": 35,
+    "PROBE_CPAL_BUF_W1": 23,
+    "PROBE_CPAL_BUF_W4": 27,
+    "PROBE_CPAL_XOR2": 23,
 }
 
 

@@ -176,10 +176,10 @@ void Builder::logic_cell(const Placement& pl) {
                        other.columns[size_t(c)].kind == ColumnKind::Empty && !gate_beside(-1) && !gate_beside(1);
     if (to_far_rail) {
       const Finger& f = (ng ? pl.nmos : pl.pmos).fingers[size_t((ng ? n : p).finger)];
-      Coord rail = rules.length("rail_width") / 2;
-      Coord edge_to_centre = m1c1 + ca / 2;
-      Coord cy = ng ? h - rail - edge_to_centre : rail + edge_to_centre;
-      cy -= cy % rules.grid();
+      // Keep the contact and its pad off a TAP's tie on the rail, in this row or the flipped one
+      Coord tie = rules.lengths("tie_size").at(1) / 2;
+      Coord keep = std::max(rules.rule("Cnt.e") + ca / 2, rules.rule("Gat.d") + pad);
+      Coord cy = ng ? h - tie - keep : tie + keep;
       add("Cont", {x - ca / 2, cy - ca / 2, x + ca / 2, cy + ca / 2});
       add("GatPoly", {x - pad, cy - pad, x + pad, cy + pad});
       if (ng) add("GatPoly", {x - f.l / 2, gy, x + f.l / 2, cy + pad});

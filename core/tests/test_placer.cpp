@@ -74,17 +74,28 @@ TEST_CASE("the same devices in two orders give the same placement") {
   CHECK(a.columns == b.columns);
 }
 
-TEST_CASE("the exact search finds a chain the heuristic misses") {
+TEST_CASE("the heuristic keeps the fewest breaks that the exact search finds") {
   std::vector<Dev> devices = {{"Ma", "n2", "g0", "n1"}, {"Mb", "n3", "g1", "n2"}, {"Mc", "n1", "g2", "VSS"}};
   std::vector<std::string> internal = {"n1", "n2", "n3", "g0", "g1", "g2"};
   auto text = cell_text(devices, internal);
   auto exact_rules = project_rules();
-  auto greedy_rules = oxtrel::Rules::parse(replaced(rules_text(), "exact_search_limit = 14", "exact_search_limit = 0"), "g.toml");
+  auto beam_rules = oxtrel::Rules::parse(replaced(rules_text(), "exact_search_limit = 14", "exact_search_limit = 0"), "g.toml");
   auto spec = oxtrel::parse_cell(text, "t", exact_rules);
   auto exact = oxtrel::order_row(oxtrel::make_fingers(spec, exact_rules, false), false, exact_rules);
-  auto greedy = oxtrel::order_row(oxtrel::make_fingers(spec, greedy_rules, false), false, greedy_rules);
+  auto beam = oxtrel::order_row(oxtrel::make_fingers(spec, beam_rules, false), false, beam_rules);
+  CHECK(exact.exact);
+  CHECK_FALSE(beam.exact);
   CHECK(exact.breaks == 0);
-  CHECK(greedy.breaks == 1);
+  CHECK(beam.breaks == 0);
+}
+
+TEST_CASE("a row of separate chains needs one break fewer than it has chains") {
+  std::vector<Dev> devices = {{"Ma", "n1", "g0", "VSS"}, {"Mb", "n2", "g1", "n3"}, {"Mc", "n4", "g2", "n5"}};
+  std::vector<std::string> internal = {"n1", "n2", "n3", "n4", "n5", "g0", "g1", "g2"};
+  auto rules = project_rules();
+  auto row = oxtrel::order_row(oxtrel::make_fingers(oxtrel::parse_cell(cell_text(devices, internal), "t", rules), rules, false),
+                               false, rules);
+  CHECK(row.breaks == 2);
 }
 
 TEST_CASE("a device wider than its band is folded into fingers") {

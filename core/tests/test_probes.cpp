@@ -1,0 +1,181 @@
+// Core tests on the probe cells of tests/cases/probes
+#include <catch2/catch_test_macros.hpp>
+#include <catch2/matchers/catch_matchers_string.hpp>
+
+#include <algorithm>
+#include <iostream>
+#include <set>
+
+#include "oxtrel/cellspec.hpp"
+#include "oxtrel/generator.hpp"
+#include "oxtrel/placer.hpp"
+#include "support.hpp"
+
+using Catch::Matchers::ContainsSubstring;
+
+namespace {
+
+const char* const kProbes[] = {"PROBE_AOI21",        "PROBE_CPAL_AND2",   "PROBE_CPAL_AO21", "PROBE_CPAL_BUF_F16",
+                               "PROBE_CPAL_BUF_W1",  "PROBE_CPAL_BUF_W4", "PROBE_CPAL_XOR2"};
+
+std::string probe_path(const std::string& name) { return root_path("tests/cases/probes/" + name + ".cell"); }
+
+oxtrel::Shapes probe(const std::string& name, const oxtrel::Rules& rules) {
+  return oxtrel::generate(oxtrel::load_cell(probe_path(name), rules), rules);
+}
+
+std::string columns_of(const oxtrel::Placement& pl) {
+  std::string s;
+  for (const oxtrel::Row* row : {&pl.nmos, &pl.pmos}) {
+    for (const auto& c : row->columns)
+      s += (c.kind == oxtrel::ColumnKind::Gate ? "G:" : c.kind == oxtrel::ColumnKind::Diffusion ? "D:" : "-:") + c.net + " ";
+    s += "| ";
+  }
+  return s;
+}
+
+// Gates of the two rows that share a column carry one net, and no two gates of different nets sit side by side
+bool gates_apart(const oxtrel::Placement& pl) {
+  for (int c = 0; c < pl.columns; ++c)
+    for (int d = std::max(0, c - 1); d <= std::min(pl.columns - 1, c + 1); ++d) {
+      const auto& n = pl.nmos.columns[size_t(c)];
+      const auto& p = pl.pmos.columns[size_t(d)];
+      if (n.kind == oxtrel::ColumnKind::Gate && p.kind == oxtrel::ColumnKind::Gate && !(c == d && n.net == p.net))
+        return false;
+    }
+  return true;
+}
+
+}  // namespace
+
+TEST_CASE("renaming the devices and listing them in another order changes nothing") {
+  auto rules = project_rules();
+  auto a = probe("PROBE_AOI21", rules);
+  auto b = probe("PROBE_AOI21_RENAMED", rules);
+  std::cout << "PROBE_AOI21: " << a.width / rules.length("site_width") << " sites, renamed: "
+            << b.width / rules.length("site_width") << " sites\n";
+  CHECK(a.width == b.width);
+  CHECK(a.rects == b.rects);
+  REQUIRE(a.labels.size() == b.labels.size());
+  for (size_t k = 0; k < a.labels.size(); ++k) {
+    CHECK(a.labels[k].text == b.labels[k].text);
+    CHECK(a.labels[k].x == b.labels[k].x);
+    CHECK(a.labels[k].y == b.labels[k].y);
+  }
+
+  // Listed backwards, the AOI21 that came out 13 columns wide is placed in 7
+  auto spec = oxtrel::load_cell(probe_path("PROBE_AOI21_RENAMED"), rules);
+  auto pl = oxtrel::place(spec, rules);
+  CHECK(pl.columns == 7);
+  CHECK(pl.aligned == 3);
+  CHECK(columns_of(pl) == columns_of(oxtrel::place(oxtrel::load_cell(probe_path("PROBE_AOI21"), rules), rules)));
+}
+
+TEST_CASE("14 fingers a row are ordered exactly, 15 by the heuristic, each into a valid placement") {
+  auto rules = project_rules();
+  for (int n : {14, 15}) {
+    std::string text = "[cell]\nname = \"S\"\nkind = \"static\"\ninternal = [";
+    for (int k = 1; k < n; ++k) text += std::string(k > 1 ? ", " : "") + "\"n" + std::to_string(k) + "\"";
+    text += "]\n[[pin]]\nname = \"A\"\ndirection = \"input\"\nuse = \"signal\"\n"
+            "[[pin]]\nname = \"Y\"\ndirection = \"output\"\nuse = \"signal\"\n"
+            "[[pin]]\nname = \"VDD\"\ndirection = \"inout\"\nuse = \"power\"\n"
+            "[[pin]]\nname = \"VSS\"\ndirection = \"inout\"\nuse = \"ground\"\n";
+    for (int k = 0; k < n; ++k) {
+      std::string lower = k == 0 ? "VSS" : "n" + std::to_string(k);
+      std::string upper = k == n - 1 ? "Y" : "n" + std::to_string(k + 1);
+      text += "[[device]]\nname = \"M" + std::to_string(k) + "\"\ntype = \"sg13_hv_nmos\"\nw = 0.5\nl = 0.45\ndrain = \"" +
+              upper + "\"\ngate = \"A\"\nsource = \"" + lower + "\"\n";
+    }
+    text += "[[device]]\nname = \"P\"\ntype = \"sg13_hv_pmos\"\nw = 0.5\nl = 0.4\ndrain = \"Y\"\ngate = \"A\"\nsource = \"VDD\"\n";
+    auto pl = oxtrel::place(oxtrel::parse_cell(text, "s.cell", rules), rules);
+    CHECK(pl.nmos.exact == (n <= 14));
+    CHECK(pl.nmos.fingers.size() == size_t(n));
+    CHECK(pl.nmos.breaks == 0);
+    CHECK(pl.columns == 2 * n + 1);
+    CHECK(pl.aligned == 1);
+    CHECK(gates_apart(pl));
+  }
+}
+
+TEST_CASE("the 16-finger CPAL buffer is placed by the heuristic and routes") {
+  auto rules = project_rules();
+  auto spec = oxtrel::load_cell(probe_path("PROBE_CPAL_BUF_F16"), rules);
+  auto pl = oxtrel::place(spec, rules);
+  CHECK(pl.nmos.fingers.size() == 16);
+  CHECK_FALSE(pl.nmos.exact);
+  CHECK(gates_apart(pl));
+  CHECK_NOTHROW(oxtrel::generate(spec, rules));
+}
+
+TEST_CASE("every probe routes, and every signal pin keeps two clear access points on its port") {
+  auto rules = project_rules();
+  for (const char* name : kProbes) {
+    auto s = probe(name, rules);
+    std::cout << name << ": " << s.width / rules.length("site_width") << " sites, " << s.devices << " devices\n";
+    auto spec = oxtrel::load_cell(probe_path(name), rules);
+    for (const auto& pin : spec.pins) {
+      if (pin.use != "signal") continue;
+      CHECK(oxtrel::free_access_points(s, pin.name, rules) >= 2);
+      for (const auto& r : s.rects)
+        if (r.layer == "Metal1_pin" && r.net == pin.name) CHECK(oxtrel::crowded_points(s, pin.name, r.box, rules) == 0);
+    }
+  }
+}
+
+TEST_CASE("a clock pin is one strap of the template's width over the phase tracks") {
+  auto rules = project_rules();
+  auto span = rules.range("phi_pin_y");
+  for (const char* name : {"PROBE_CPAL_BUF_W1", "PROBE_CPAL_BUF_W4", "PROBE_CPAL_AO21"}) {
+    auto s = probe(name, rules);
+    std::vector<oxtrel::Box> port;
+    for (const auto& r : s.rects)
+      if (r.layer == "Metal1_pin" && r.net == "PHI") port.push_back(r.box);
+    REQUIRE(port.size() == 1);
+    CHECK(port[0].width() >= rules.length("phi_pin_width"));
+    CHECK(port[0].y0 <= span.first);
+    CHECK(port[0].y1 >= span.second);
+
+    auto lef = oxtrel::write_lef(s, rules, "probe");
+    auto pin = lef.substr(lef.find("PIN PHI"), lef.find("END PHI") - lef.find("PIN PHI"));
+    CHECK_THAT(pin, ContainsSubstring("USE CLOCK ;"));
+    size_t rects = 0;
+    for (auto at = pin.find(" RECT "); at != std::string::npos; at = pin.find(" RECT ", at + 1)) ++rects;
+    CHECK(rects == 1);
+  }
+}
+
+TEST_CASE("a clock pin whose strap cannot be drawn is an error naming the pin") {
+  auto rules = project_rules();
+
+  // Too wide to clear the gate contacts beside any PHI column
+  auto wide = oxtrel::Rules::parse(replaced(rules_text(), "phi_pin_width = 0.29", "phi_pin_width = 0.80"), "w.toml");
+  REQUIRE_THROWS_WITH(probe("PROBE_CPAL_BUF_W1", wide), ContainsSubstring("pin PHI has no column where its strap can be drawn"));
+
+  // A clock that reaches no diffusion has nowhere to put a strap
+  auto text = read_text(root_path("cells/INV_X1/INV_X1.cell"));
+  text = replaced(text, "name = \"A\"\ndirection = \"input\"\nuse = \"signal\"", "name = \"A\"\ndirection = \"input\"\nuse = \"clock\"");
+  REQUIRE_THROWS_WITH(oxtrel::generate(oxtrel::parse_cell(text, "c.cell", rules), rules),
+                      ContainsSubstring("pin A has no column where its strap can be drawn"));
+}
+
+TEST_CASE("a gate on VDD is tied to the VDD rail inside the cell, clear of a TAP's tie") {
+  auto rules = project_rules();
+  auto s = probe("PROBE_CPAL_BUF_W1", rules);
+  auto h = rules.length("height");
+  auto tie = rules.lengths("tie_size").at(1) / 2;
+  int ties = 0;
+  for (const auto& c : s.rects) {
+    if (c.layer != "Cont" || c.box.y0 < rules.range("pmos_band").second) continue;
+    ++ties;
+    CHECK(h - tie - c.box.y1 >= rules.rule("Cnt.e"));
+    bool on_rail = false;
+    for (const auto& m : s.rects)
+      if (m.layer == "Metal1" && m.net == "VDD" && m.box.x0 <= c.box.x0 && c.box.x1 <= m.box.x1 && m.box.y1 >= h)
+        on_rail = true;
+    CHECK(on_rail);
+    for (const auto& p : s.rects)
+      if (p.layer == "GatPoly" && p.box.x0 <= c.box.x0 && c.box.x1 <= p.box.x1 && p.box.y0 <= c.box.y0)
+        CHECK(h - tie - p.box.y1 >= rules.rule("Gat.d"));
+  }
+  CHECK(ties == 2);  // N9 and N10
+}

@@ -29,8 +29,9 @@ OXTREL := build/core/oxtrel
 SIGNOFF_CONFIG := signoff/oxtrel.toml
 ALL_CELLS := $(foreach dir,$(wildcard cells/*/),$(if $(wildcard $(dir)$(notdir $(dir:/=)).cell),$(notdir $(dir:/=))))
 CELLS ?= $(ALL_CELLS)
-BENCH_CELLS := INV_X1 TAP
-PHASES := install core cells views block unit signoff
+BENCH_SOURCES := cells/INV_X1/INV_X1.cell cells/TAP/TAP.cell \
+  tests/cases/probes/PROBE_CPAL_BUF_W4.cell tests/cases/probes/PROBE_CPAL_AO21.cell
+PHASES := install core cells views block unit signoff probes-signoff
 
 .PHONY: all install core cells lef views test unit signoff bench clean
 
@@ -130,12 +131,13 @@ signoff: cells
 	esac; \
 	exit $$status
 
-# Count instructions of one generation per cell
+# Count instructions of one generation per cell, library cells and the largest CPAL probes
 bench: core
 	@mkdir -p build/bench
-	@for cell in $(BENCH_CELLS); do \
+	@for source in $(BENCH_SOURCES); do \
+	  cell=$$(basename $$source .cell); \
 	  valgrind --tool=callgrind --callgrind-out-file=build/bench/$$cell.callgrind \
-	    $(OXTREL) cell --rules $(RULES) cells/$$cell/$$cell.cell \
+	    $(OXTREL) cell --rules $(RULES) $$source \
 	    --gds build/bench/$$cell.gds --lef build/bench/$$cell.lef \
 	    >build/bench/$$cell.log 2>&1 || { cat build/bench/$$cell.log; exit 1; }; \
 	  count=$$(sed -n 's/^totals: *//p' build/bench/$$cell.callgrind); \

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds every finding raised against the Oxtrel architecture, with the failing case that makes it real, its severity, the fix taken into the plan and the test or run that shows the fix holds. Rows DR1 to DR12 come from the review of the first plan (Design review of the architecture). Rows R6-1 to R6-3 come from the second review, raised as issue 6. Rows C1 to C4 come from probes of the core on cells outside the library, and row C5 from the first run of the block flow on characterised Liberty. A step is one of the order of work in Oxtrel architecture, section 13.
+This table holds every finding raised against the Oxtrel architecture, with the failing case that makes it real, its severity, the fix taken into the plan and the test or run that shows the fix holds. Rows DR1 to DR12 come from the review of the first plan (Design review of the architecture). Rows R6-1 to R6-3 come from the second review, raised as issue 6. Rows C1 to C4 come from probes of the core on cells outside the library, row C5 from the first run of the block flow on characterised Liberty, and rows C6 and C7 from the probe cells of ``tests/cases/probes`` while the core was made ready for CPAL cells. A step is one of the order of work in Oxtrel architecture, section 13.
 
 A row is closed only when its covering test or run exists and passes in CI. Until then the finding stands in the pending list (``signoff/pending``) under the key ``plan:review:ID``, and no release is cut while that list holds a row. When you land the part that covers a finding, you update the row's status and remove its pending row in the same change. A fix may not ease a requirement or a locked row.
 
@@ -85,8 +85,8 @@ A row is closed only when its covering test or run exists and passes in CI. Unti
      - An exact diffusion-order search up to 16 devices a row took 143 ms for 16 devices against a PCell budget of 50 ms.
      - low
      - Exact search up to 14 devices a row and a deterministic heuristic above.
-     - The placer test in ``core/tests`` (14 devices searched exactly, 15 by the heuristic). ``make bench``, which reports instruction counts under callgrind.
-     - Open in part. The search bound is covered. The count on CPAL_AO21 at its largest N5/N6 width, the case the plan names, stays on the pending list until that cell exists (step 10).
+     - The placer tests in ``core/tests`` (14 fingers searched exactly, 15 by the heuristic). ``make bench``, which reports instruction counts under callgrind.
+     - Open in part. The search bound is covered, now on the longer row of the joint search (row C4). ``make bench`` counts the CPAL buffer probe at ``n5_w`` = 4.0 and the AO21 probe at 1.0 as well, at 0.82 and 2.45 billion instructions in the run of the change that closed C4, far above a PCell's 50 ms. The count on CPAL_AO21 itself, at the widths the plan names, stays on the pending list until that cell exists (step 10).
    * - R6-1
      - Stage 2 passing a 1 must lift X to at least VDD + VTN, which is 3.3 + 1.10 = 4.40 V at typ and 3.0 + 1.11 = 4.11 V at slow. While PHI2 still holds after A has returned to 0, N1 and N2 have 0 V on their gates and X on their drains, so their VGD is at least that level (about 4.7 V in the schematic trial) against the 3.6 V of the stress row. VGD does not depend on L, so a variant at L = 0.6 is stressed the same and a longer L cannot cure it (Oxtrel architecture, sections 3 and 7.4). Probe figures: see the note below the table.
      - high
@@ -114,27 +114,88 @@ A row is closed only when its covering test or run exists and passes in CI. Unti
    * - C2
      - The same probe found cell Metal2 on the pin access rows, which are the only rows where the core puts Metal2. In the probe AOI21, Metal2 of other nets left input A1 one free access point.
      - medium
-     - The generator counts, for every signal pin, the access points where a Via1 with its pads keeps its space to the cell's own metal, and refuses a cell that keeps fewer than two. The router itself does not yet keep Metal2 off other pins' access points, so such a cell fails to generate.
-     - Core test of the access count, with a case exactly at M2.b and one 5 nm closer.
-     - Open in part. The router's share stays on the pending list until a library cell needs Metal2 (CPAL cells, steps 3 to 10).
+     - The router marks, for every signal pin, the Metal2 points that would come within M2.b of the landing pad at one of its access points. Other nets pay extra to use them (``access_cost``), and for a pin left with fewer than two clear points they are closed outright and the cell is routed again, at most ``router_rounds`` times. A signal pin's port (its 8/2 shapes and its LEF ``PORT``) leaves out any piece of its metal where a landing Via1 would crowd other metal, and that piece is listed under ``OBS``, so no cell Metal2 lies on an access point of another net's pin. The generator's guard still refuses a cell whose signal pin keeps fewer than two clear access points on its port.
+     - Core test "every probe routes, and every signal pin keeps two clear access points on its port". ``tests/test_probes.py``, whose own checker reads each probe's GDS and LEF. signoff's lef check on the probes.
+     - Closed. Closing every access point of every pin outright left the AO21 probe unroutable (row C7).
    * - C3
      - In the probe CPAL buffer, PHI was routed as an ordinary 0.16 wide signal. It had no 0.29 wide strap over y 2.20 to 4.52, so a Via1 could not land on PHI3's stripe.
      - high
-     - None yet. The PHI strap and the PHI strips joined under OBS belong to CPAL_BUF.
-     - The PHI strap test that comes with CPAL_BUF.
-     - Not built yet. It belongs to CPAL_BUF (step 3, issue 4).
+     - A pin with use clock gets a vertical Metal1 strap of ``phi_pin_width`` over ``phi_pin_y`` on one of its contacted diffusion columns, a column that holds the net in both rows first, reaching down and up to the contacts there. The router joins the net's other diffusion strips below the phase keep-out. The strap alone is the pin's 8/2 shape and its LEF ``PORT`` with ``USE CLOCK``, and every other metal of the net is under ``OBS``. A clock pin with no column that can hold the strap is an error naming the pin.
+     - Core tests "a clock pin is one strap of the template's width over the phase tracks" and "a clock pin whose strap cannot be drawn is an error naming the pin". The clock checks of ``tests/test_probes.py``. signoff's drc, lvs and lef checks on the probes.
+     - Closed for the core. The Via1 that lands on the strap in the block belongs to CPAL_BUF in the block (step 4).
    * - C4
      - The placer orders each row alone and then searches the shift between rows. In the probe AOI21 no shift avoided a gate clash, so the pMOS row was placed beside the nMOS row (13 columns instead of 7), and the width depended on the device names. Above 14 fingers a row, the greedy order left a 16-finger CPAL buffer unroutable.
      - medium
-     - The shift search now also tries the pMOS row turned round, which took the probe CPAL buffer from 21 to 19 columns. Ordering the rows together is not done yet.
-     - Core placer test with a pMOS row that lines up only when turned round.
-     - Open. It stays on the pending list until the CPAL cells with many fingers are built (steps 3 and 7).
+     - Both rows are ordered in one search. Fingers are sorted by their nets and sizes, never by device name or listing order. The row with fewer fingers is ordered every way that has the fewest diffusion breaks (up to ``block_orders`` orderings) and laid as one block. For each block the longer row is built finger by finger, one connected part of its diffusion graph after another, keeping only orderings that can still end with the fewest breaks (Euler's count of the chains that the remaining fingers need). The block's place is scored by the width in columns and then by the gates aligned on one net, and gates of different nets are never side by side. Every state is kept up to ``exact_search_limit`` (14) fingers in the longer row, and a beam of ``beam_width`` states above. Ties go to the shorter wiring (the columns each net spans), with the connected parts also tried in every order, and the generator tries the best ``placement_choices`` placements in turn until one routes. A gate on VDD whose column in the pMOS band is empty runs its poly across that band to a contact on the VDD rail, so no Metal1 wall crosses the cell.
+     - Core tests "renaming the devices and listing them in another order changes nothing" (the AOI21 probe in both orders gives 7 columns and the same shapes), "14 fingers a row are ordered exactly, 15 by the heuristic, each into a valid placement" and "the 16-finger CPAL buffer is placed by the heuristic and routes". The name-independence and width-record tests of ``tests/test_probes.py``. signoff's drc, abutment, lvs, pex, lef and original checks on every probe.
+     - Closed. The probes' widths are in the table below. The block is one rigid group, so a pMOS row that could only fit by splitting across two parts of the nMOS row is placed beside them instead. No probe shows this, and it is not searched.
    * - C5
      - Found when the block flow first ran on the characterised Liberty. The power tables' template named its first axis ``input_net_transition``, the name of the delay tables' axis. OpenSTA reads such a file without a warning, so signoff's liberty check passed it, but ``report_power`` stops with STA-0226 ("unsupported table axes"), and ORFS's floorplan report calls it, so the block could not be placed.
      - high
      - The power template names its first axis ``input_transition_time``, as Liberty asks.
      - ``tests/test_char_power.py`` runs OpenSTA's ``report_power`` on a one-inverter netlist with each committed Liberty. The block phase of CI, whose ORFS reports call ``report_power`` at every stage.
      - Closed.
+   * - C6
+     - Found by signoff's abutment check on the first probes with N9 and N10. Their gates were tied to the VDD rail by a contact whose poly pad ended 0.05 from the Activ of a TAP's tie on the same rail, in the flipped row above (Gat.d 0.07), and whose contact lay 0.12 from it (Cnt.e 0.14). The cell alone was clean.
+     - high
+     - The contact of a gate tied to a rail sits the larger of Cnt.e plus half a contact and Gat.d plus the pad's half width inside the tie's Activ edge, with the tie's height taken from ``tie_size`` in the rules file.
+     - Core test "a gate on VDD is tied to the VDD rail inside the cell, clear of a TAP's tie". signoff's abutment check on the probes, which places each probe beside and across the rail from TAP.
+     - Closed.
+   * - C7
+     - Found while routing the AO21 probe (14 nMOS in one row). With every access point of every signal pin closed outright to other nets' Metal2, each input pin's contact column closed both lower Metal2 rows (0.84 and 1.68), and the probe could not be routed in any of its 8 placements (nor 40). Without any protection it routed, but pins A, Y and B_N lost their access points.
+     - medium
+     - Metal2 near an access point costs extra at first and is closed only for a pin that would otherwise keep fewer than two clear points (row C2). A pin's port leaves out the pieces that other nets cross.
+     - Every probe generating in the core test and in ``make probes``.
+     - Closed. The cost and the number of rounds are settings of the rules file, not measured optima.
+
+Widths of the probe cells
+-------------------------
+
+The probe cells of ``tests/cases/probes`` are test inputs written from Oxtrel architecture, section 3, not library
+cells. Their widths below are those that the core test "every probe routes" printed and that ``make probes``
+reported in the change that closed rows C2 to C4, with every nMOS in one row. ``tests/test_probes.py`` holds them as
+a record and fails when a probe grows wider or stops generating. signoff's drc, abutment, lvs, pex, lef and
+original checks passed on every probe in ``signoff/probes.toml``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - probe
+     - devices
+     - nMOS fingers
+     - width in sites
+   * - PROBE_AOI21 (13 columns before the joint search)
+     - 6
+     - 3
+     - 7
+   * - PROBE_CPAL_BUF_W1 (N5, N6 at 1.0 um)
+     - 12
+     - 10
+     - 23
+   * - PROBE_CPAL_BUF_W4 (N5, N6 at 4.0 um, two fingers each)
+     - 12
+     - 12
+     - 27
+   * - PROBE_CPAL_BUF_F16 (N5, N6 at 4.0 um, four fingers each)
+     - 12
+     - 16
+     - 35
+   * - PROBE_CPAL_AND2
+     - 12
+     - 10
+     - 25
+   * - PROBE_CPAL_XOR2
+     - 12
+     - 10
+     - 23
+   * - PROBE_CPAL_AO21
+     - 16
+     - 14
+     - 35
+
+The CPAL probes with N9 and N10 are 23 sites wide at ``n5_w`` = 1.0 against the 19 of the 10-device buffer that the
+review measured without them. The pMOS row sits over N7 and N8, whose gates it shares, so the pMOS band is empty
+over most of each CPAL probe. Two tiers in the nMOS band, which would use it, are the next step of the core.
 
 Probe of case R6-1
 ------------------

@@ -11,7 +11,7 @@ Two commands do all the set-up on a fresh machine. Run them as root from the rep
 | command | what it does |
 |---|---|
 | `make` | installs whatever is missing, builds the core with CMake into `build/core`, and generates every cell into `build/gds` and `build/lef`, printing one line per cell (devices, width, height, area) |
-| `make test` | does all of `make`, extracts and characterises every cell and writes its Verilog and datasheet into `build/`, places and routes the block, runs the C++ unit tests (ctest) and the Python tests (pytest), then runs `signoff run signoff/oxtrel.toml` and prints the pending list |
+| `make test` | does all of `make`, extracts and characterises every cell and writes its Verilog and datasheet into `build/`, places and routes the block, runs the C++ unit tests (ctest) and the Python tests (pytest), runs `signoff run signoff/oxtrel.toml` and prints the pending list, then generates the probe cells and runs the sign-off's drawn checks on them |
 
 Both read three variables from the environment and stop with a message naming any that is unset:
 
@@ -23,13 +23,15 @@ Both read three variables from the environment and stop with a message naming an
 
 The packages come from Debian (libtomlplusplus-dev, catch2, valgrind, cmake, g++, pkg-config, and ngspice, iverilog, magic, yosys or klayout where that command is not on `PATH`) and from PyPI (pytest, installed into `$PYTHON_EXE`). OpenROAD, OpenROAD-flow-scripts and `signoff` are served by no registry, so they must already be on the machine, and `make` stops naming any that is missing. Both targets install only what is missing, so you can run them again at any time.
 
-`make test` passes only when every unit test passes and the last line of the sign-off is `SIGNOFF PASS` or `SIGNOFF OPEN`. The output of the sign-off is kept in `build/signoff.out`, and its reports in `build/signoff/oxtrel/`.
+`make test` passes only when every unit test passes, the last line of the sign-off is `SIGNOFF PASS` or `SIGNOFF OPEN`, and the probes' sign-off ends in `SIGNOFF PARTIAL` with exit status 0. The output of the sign-off is kept in `build/signoff.out`, and its reports in `build/signoff/oxtrel/`.
 
 ## Sign-off
 
 The `signoff` command is a tool the project needs but does not contain. It must already be installed on the machine. It judges the layouts, schematics, LEF, Liberty and Verilog views and the routed block against the kit and against the locked specification in `signoff/oxtrel.limits.toml`.
 
 Only `SIGNOFF PASS` as the last line means that the library is signed off. `SIGNOFF OPEN` means that every item that failed is listed in `signoff/pending`, the list of open items, each with its reason. No release is cut while that list holds a row.
+
+The probe cells in `tests/cases/probes/` are test inputs for the core, not library cells. `signoff/probes.toml` lists them with their hand-written schematics, and `make probes-signoff` runs only the drawn checks on them (`--only drc,abutment,lvs,pex,lef,original`). Its last line is therefore `SIGNOFF PARTIAL`, which signs nothing off; a probe item that fails stands in `signoff/pending` under `probes:`.
 
 ## Other targets
 
@@ -43,7 +45,9 @@ Only `SIGNOFF PASS` as the last line means that the library is signed off. `SIGN
 | `make verilog` | rewrites the specify blocks of `verilog/` from the typical Liberty |
 | `make datasheets` | regenerates `doc/cells/` from the Liberty and the LEF |
 | `make block` | places and routes the block of every row cell into `build/block/`; `block/README.md` describes the flow |
-| `make bench` | runs the generation of INV_X1 and TAP under callgrind and prints the instruction count (Ir) of each |
+| `make probes` | generates every probe cell of `tests/cases/probes/` into `build/probes/` |
+| `make probes-signoff` | does `make probes` and runs the sign-off's drawn checks on the probes |
+| `make bench` | runs the generation of INV_X1, TAP and the CPAL buffer probe at `n5_w` = 4.0 and the AO21 probe under callgrind, and prints the instruction count (Ir) of each |
 | `make clean` | removes `build/` |
 
 After a change to a cell, run `make lef lib verilog datasheets` and commit what changed, because the sign-off compares every committed view with the one it rebuilds.
@@ -71,9 +75,9 @@ CI runs `.ci/run`, which calls `make test` with an empty `HOME` and prints the t
 | `char/` | the characteriser and its fixed index values, `templates.toml` |
 | `block/` | the block flow: the platform overlay, the netlist of every row cell and its constraints |
 | `benches/` | ngspice decks: the inverter sizing bench and the probes of the review |
-| `scripts/` | the row-template document, the specify writer and the datasheet writer |
-| `signoff/` | `oxtrel.toml`, `oxtrel.limits.toml` (locked) and `pending` |
-| `tests/` | pytest tests, with `cases/` for inputs the project writes |
+| `scripts/` | the row-template document, the specify writer, the datasheet writer and the probes' make fragment |
+| `signoff/` | `oxtrel.toml`, `oxtrel.limits.toml` (locked), `probes.toml` for the probe cells, and `pending` |
+| `tests/` | pytest tests, with `cases/` for inputs the project writes (among them the probe cells in `cases/probes/`) |
 | `doc/` | the row template, the cell datasheets in `cells/` and the design review |
 
 The CPAL cells, the PCells, the studies and the adder slice follow the order of work in the architecture. Until each exists, it stands in `signoff/pending`.

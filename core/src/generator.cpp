@@ -315,28 +315,50 @@ void Builder::extend_straps(std::vector<Rect>& fixed) {
 
 namespace {
 
-// Whether a Via1 with its pads at an access point keeps its space to every other net's metal
-bool landable(const Shapes& shapes, const std::string& pin, Coord x, Coord y, const Rules& rules) {
-  auto space = [&](const Rect& r) {
-    return r.layer == "Via1" ? rules.rule("V1.b") : r.layer == "Metal2" ? rules.rule("M2.b") : rules.rule("M1.b");
+// Metal of a cell as a landing at an access point sees it: each layer's boxes with their spacing
+struct Landing {
+  struct Piece {
+    Box box;
+    int layer;  // 0 Metal1, 1 Metal2, 2 Via1
+    bool own;
   };
-  Box via = via_cut(x, y, rules), m1 = via_pad("Metal1", x, y, rules), m2 = via_pad("Metal2", x, y, rules);
-  for (const auto& r : shapes.rects) {
-    const Box* pad = r.layer == "Metal1" ? &m1 : r.layer == "Metal2" ? &m2 : r.layer == "Via1" ? &via : nullptr;
-    if (!pad || (r.net == pin && r.box.overlaps(*pad))) continue;
-    if (gap_squared(*pad, r.box) < double(space(r)) * double(space(r))) return false;
+  std::vector<Piece> pieces;
+  Coord space[3];
+  Box pad[3];  // about the origin
+
+  Landing(const Shapes& shapes, const std::string& pin, const Rules& rules) {
+    space[0] = rules.rule("M1.b");
+    space[1] = rules.rule("M2.b");
+    space[2] = rules.rule("V1.b");
+    pad[0] = via_pad("Metal1", 0, 0, rules);
+    pad[1] = via_pad("Metal2", 0, 0, rules);
+    pad[2] = via_cut(0, 0, rules);
+    for (const auto& r : shapes.rects) {
+      int layer = r.layer == "Metal1" ? 0 : r.layer == "Metal2" ? 1 : r.layer == "Via1" ? 2 : -1;
+      if (layer >= 0) pieces.push_back({r.box, layer, r.net == pin});
+    }
   }
-  return true;
-}
+
+  // Whether a Via1 with its pads at the point keeps its space to every other net's metal
+  bool clear(Coord x, Coord y) const {
+    for (const auto& p : pieces) {
+      Box at{x + pad[p.layer].x0, y + pad[p.layer].y0, x + pad[p.layer].x1, y + pad[p.layer].y1};
+      if (p.own && p.box.overlaps(at)) continue;
+      if (gap_squared(at, p.box) < double(space[p.layer]) * double(space[p.layer])) return false;
+    }
+    return true;
+  }
+};
 
 }  // namespace
 
 int crowded_points(const Shapes& shapes, const std::string& pin, const Box& piece, const Rules& rules) {
   Coord pitch = rules.length("metal2_pitch"), offset = rules.length("metal2_offset");
+  Landing landing(shapes, pin, rules);
   int crowded = 0;
   for (Coord x = offset; x < shapes.width; x += pitch)
     for (Coord y : rules.lengths("access_y"))
-      if (piece.contains(x, y) && !landable(shapes, pin, x, y, rules)) ++crowded;
+      if (piece.contains(x, y) && !landing.clear(x, y)) ++crowded;
   return crowded;
 }
 
@@ -347,13 +369,15 @@ int free_access_points(const Shapes& shapes, const std::string& pin, const Rules
   bool has_port = std::any_of(shapes.rects.begin(), shapes.rects.end(),
                               [&](const Rect& r) { return r.layer == "Metal1_pin" && r.net == pin; });
   const char* layer = has_port ? "Metal1_pin" : "Metal1";
+  std::vector<Box> own;
+  for (const auto& r : shapes.rects)
+    if (r.layer == layer && r.net == pin) own.push_back(r.box);
+  Landing landing(shapes, pin, rules);
   int free = 0;
   for (Coord x = offset; x < shapes.width; x += pitch)
     for (Coord y : rules.lengths("access_y")) {
-      bool on_pin = false;
-      for (const auto& r : shapes.rects)
-        if (r.layer == layer && r.net == pin && r.box.contains(x, y)) on_pin = true;
-      if (on_pin) free += landable(shapes, pin, x, y, rules);
+      bool on_pin = std::any_of(own.begin(), own.end(), [&](const Box& b) { return b.contains(x, y); });
+      if (on_pin) free += landing.clear(x, y);
     }
   return free;
 }
@@ -419,22 +443,30 @@ void Builder::finish() {
       throw Error("pin " + pin.name + " keeps fewer than two free access points");
 
   // Join straight runs of one net into single rectangles
-  for (bool changed = true; changed;) {
-    changed = false;
-    for (size_t a = 0; a < out.rects.size() && !changed; ++a)
-      for (size_t c = a + 1; c < out.rects.size() && !changed; ++c) {
-        Rect& x = out.rects[a];
-        const Rect& y = out.rects[c];
-        if (x.layer != y.layer || x.net != y.net || x.net.empty()) continue;
-        bool column = x.box.x0 == y.box.x0 && x.box.x1 == y.box.x1 && x.box.y0 <= y.box.y1 && y.box.y0 <= x.box.y1;
-        bool row = x.box.y0 == y.box.y0 && x.box.y1 == y.box.y1 && x.box.x0 <= y.box.x1 && y.box.x0 <= x.box.x1;
-        if (!column && !row) continue;
-        x.box = {std::min(x.box.x0, y.box.x0), std::min(x.box.y0, y.box.y0), std::max(x.box.x1, y.box.x1),
-                 std::max(x.box.y1, y.box.y1)};
-        out.rects.erase(out.rects.begin() + long(c));
-        changed = true;
-      }
+  std::map<std::pair<std::string, std::string>, std::vector<Rect>> runs;
+  std::vector<Rect> merged;
+  for (const auto& r : out.rects) {
+    if (r.net.empty()) merged.push_back(r);
+    else runs[{r.layer, r.net}].push_back(r);
   }
+  for (auto& [key, group] : runs) {
+    for (bool changed = true; changed;) {
+      changed = false;
+      for (size_t a = 0; a < group.size() && !changed; ++a)
+        for (size_t c = a + 1; c < group.size() && !changed; ++c) {
+          Box& x = group[a].box;
+          const Box& y = group[c].box;
+          bool column = x.x0 == y.x0 && x.x1 == y.x1 && x.y0 <= y.y1 && y.y0 <= x.y1;
+          bool row = x.y0 == y.y0 && x.y1 == y.y1 && x.x0 <= y.x1 && y.x0 <= x.x1;
+          if (!column && !row) continue;
+          x = {std::min(x.x0, y.x0), std::min(x.y0, y.y0), std::max(x.x1, y.x1), std::max(x.y1, y.y1)};
+          group.erase(group.begin() + long(c));
+          changed = true;
+        }
+    }
+    merged.insert(merged.end(), group.begin(), group.end());
+  }
+  out.rects = merged;
 
   // Fixed order, so that equal input gives equal bytes
   std::stable_sort(out.rects.begin(), out.rects.end(), [](const Rect& a, const Rect& c) {

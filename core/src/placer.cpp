@@ -49,6 +49,13 @@ struct RowProblem {
   std::vector<std::uint64_t> part_mask;  // fingers of each connected part
   int nets = 0;
 
+  struct PairHash {
+    size_t operator()(const std::pair<std::uint64_t, int>& k) const {
+      return std::hash<std::uint64_t>()(k.first * 131 + std::uint64_t(k.second + 1));
+    }
+  };
+  mutable std::unordered_map<std::pair<std::uint64_t, int>, int, PairHash> breaks_memo;
+
   // A row is laid one connected part after another, which never costs a break
   bool may_follow(int last, std::uint64_t used, int f) const {
     if (last < 0 || part[size_t(f)] == part[size_t(last)]) return true;
@@ -65,7 +72,18 @@ struct Unit {
 // Fewest diffusion breaks still needed to lay the fingers outside used, when the row so far ends on net end.
 // Every connected part of the remaining graph needs max(1, odd / 2) chains (Euler), and the chain that is
 // open counts as a pendant edge on its end net.
+int count_breaks(const RowProblem& p, std::uint64_t used, int end);
+
 int future_breaks(const RowProblem& p, std::uint64_t used, int end) {
+  auto key = std::make_pair(used, end);
+  auto it = p.breaks_memo.find(key);
+  if (it != p.breaks_memo.end()) return it->second;
+  int breaks = count_breaks(p, used, end);
+  p.breaks_memo.emplace(key, breaks);
+  return breaks;
+}
+
+int count_breaks(const RowProblem& p, std::uint64_t used, int end) {
   const int n = p.nets + 1;
   int parent[130], odd[130];
   bool edge[130];

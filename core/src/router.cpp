@@ -66,6 +66,17 @@ class Router {
   std::vector<int> occupancy_;
   Coord hw1_ = 0, hw2_ = 0;
   int m2_step_ = 2;
+
+  // Rule values and costs read once, since the searches use them in their inner loops
+  Coord m1_space_ = 0, m2_space_ = 0, pitch_ = 0;
+  double via_step_ = 0, m2_factor_ = 1;
+  struct Fixed {
+    int layer, net;
+    Box box;
+    Coord space;
+  };
+  std::vector<Fixed> fixed_;
+  Box pad1_, pad2_;  // Via1 pads about the origin
   std::pair<Coord, Coord> keepout_;
 
   void build_grid();
@@ -74,7 +85,14 @@ class Router {
   Box edge_box(int u, int v) const;
   bool box_ok(int net, const Box& box, int layer, bool connects) const;
   bool edge_allowed(int net, int u, int v) const;
-  std::vector<int> neighbours(int v) const;
+  // Up to five neighbours of a node: along the row, along the column and through a via
+  struct Around {
+    int node[5];
+    int count = 0;
+    const int* begin() const { return node; }
+    const int* end() const { return node + count; }
+  };
+  Around neighbours(int v) const;
   double step_cost(int u, int v) const;
   std::vector<int> search(int net, const std::vector<int>& from, const std::vector<char>& target,
                           double present) const;
@@ -98,6 +116,13 @@ void Router::build_grid() {
   hw1_ = rules_.rule("M1.a") / 2;
   hw2_ = rules_.rule("M2.a") / 2;
   m2_step_ = rules_.count("metal2_row_step");
+  m1_space_ = rules_.rule("M1.b");
+  m2_space_ = rules_.rule("M2.b");
+  pitch_ = rules_.length("metal2_pitch");
+  via_step_ = rules_.generator_real("via_cost") * double(tpitch);
+  m2_factor_ = rules_.generator_real("metal2_cost");
+  pad1_ = via_pad("Metal1", 0, 0, rules_);
+  pad2_ = via_pad("Metal2", 0, 0, rules_);
   keepout_ = phase_keepout(rules_);
 }
 
@@ -108,7 +133,9 @@ Box Router::wire_box(int v) const {
 }
 
 Box Router::via_box(int v) const {
-  return via_pad(grid_.layer(v) == M1 ? "Metal1" : "Metal2", grid_.x[grid_.column(v)], grid_.y[grid_.track(v)], rules_);
+  const Box& pad = grid_.layer(v) == M1 ? pad1_ : pad2_;
+  Coord x = grid_.x[grid_.column(v)], y = grid_.y[grid_.track(v)];
+  return {x + pad.x0, y + pad.y0, x + pad.x1, y + pad.y1};
 }
 
 Box Router::edge_box(int u, int v) const {
@@ -119,33 +146,32 @@ Box Router::edge_box(int u, int v) const {
 // A box is usable by a net when it keeps its space to every other net's shape, and
 // either joins or keeps its space to the net's own shapes (no notch)
 bool Router::box_ok(int net, const Box& box, int layer, bool connects) const {
-  const char* name = layer == M1 ? "Metal1" : "Metal2";
-  Coord margin = layer == M1 ? rules_.rule("M1.b") / 2 : rules_.rule("M2.b") / 2;
+  Coord margin = (layer == M1 ? m1_space_ : m2_space_) / 2;
   if (box.x0 < margin || box.x1 > problem_.width - margin) return false;
   if (layer == M2 && box.y1 > keepout_.first && box.y0 < keepout_.second) return false;
-  for (const auto& f : problem_.fixed) {
-    if (f.layer != name) continue;
-    bool same = net_id_.at(f.net) == net;
+  for (const auto& f : fixed_) {
+    if (f.layer != layer) continue;
+    bool same = f.net == net;
     if (same && box.overlaps(f.box)) continue;
     if (same && connects && box.touches(f.box)) continue;
 
     // A gap straight across to the net's own shape can be bridged afterwards, a corner gap cannot
     bool facing = (box.x0 < f.box.x1 && f.box.x0 < box.x1) || (box.y0 < f.box.y1 && f.box.y0 < box.y1);
     if (same && facing) continue;
-    if (too_close(box, f.box, spacing_to(f, rules_))) return false;
+    if (too_close(box, f.box, f.space)) return false;
   }
   return true;
 }
 
-std::vector<int> Router::neighbours(int v) const {
-  std::vector<int> out;
+Router::Around Router::neighbours(int v) const {
+  Around out;
   int L = grid_.layer(v), j = grid_.track(v), i = grid_.column(v);
   int step = L == M1 ? 1 : m2_step_;
-  if (i > 0) out.push_back(grid_.id(L, j, i - 1));
-  if (i + 1 < grid_.columns) out.push_back(grid_.id(L, j, i + 1));
-  if (j >= step) out.push_back(grid_.id(L, j - step, i));
-  if (j + step < grid_.tracks) out.push_back(grid_.id(L, j + step, i));
-  out.push_back(grid_.id(1 - L, j, i));
+  if (i > 0) out.node[out.count++] = grid_.id(L, j, i - 1);
+  if (i + 1 < grid_.columns) out.node[out.count++] = grid_.id(L, j, i + 1);
+  if (j >= step) out.node[out.count++] = grid_.id(L, j - step, i);
+  if (j + step < grid_.tracks) out.node[out.count++] = grid_.id(L, j + step, i);
+  out.node[out.count++] = grid_.id(1 - L, j, i);
   return out;
 }
 
@@ -159,11 +185,9 @@ bool Router::edge_allowed(int net, int u, int v) const {
 }
 
 double Router::step_cost(int u, int v) const {
-  if (grid_.layer(u) != grid_.layer(v))
-    return rules_.generator_real("via_cost") * double(rules_.length("metal1_pitch"));
-  Coord length = grid_.column(u) == grid_.column(v) ? std::llabs(grid_.y[grid_.track(u)] - grid_.y[grid_.track(v)])
-                                                    : rules_.length("metal2_pitch");
-  return double(length) * (grid_.layer(u) == M2 ? rules_.generator_real("metal2_cost") : 1.0);
+  if (grid_.layer(u) != grid_.layer(v)) return via_step_;
+  Coord length = grid_.column(u) == grid_.column(v) ? std::llabs(grid_.y[grid_.track(u)] - grid_.y[grid_.track(v)]) : pitch_;
+  return double(length) * (grid_.layer(u) == M2 ? m2_factor_ : 1.0);
 }
 
 std::vector<int> Router::search(int net, const std::vector<int>& from, const std::vector<char>& target,
@@ -173,8 +197,11 @@ std::vector<int> Router::search(int net, const std::vector<int>& from, const std
   for (int v = 0; v < n; ++v)
     if (target[size_t(v)]) targets.push_back(v);
   if (targets.empty()) return {};
+  std::vector<double> estimate(size_t(n), -1.0);
   auto heuristic = [&](int v) {
-    double best = std::numeric_limits<double>::infinity();
+    double& best = estimate[size_t(v)];
+    if (best >= 0) return best;
+    best = std::numeric_limits<double>::infinity();
     for (int t : targets) {
       double d = double(std::llabs(grid_.x[grid_.column(v)] - grid_.x[grid_.column(t)]) +
                         std::llabs(grid_.y[grid_.track(v)] - grid_.y[grid_.track(t)]));
@@ -291,7 +318,8 @@ Router::NetRoute Router::route_net(int net, double present) {
       if (grid_.layer(v) != M1 || !access_[size_t(v)]) continue;
       if (!wire_ok_[size_t(net)][size_t(v)] && !in_tree[size_t(v)]) continue;
       // Prefer a partner in the same column, so that the pin stays on its track
-      auto around = neighbours(v);
+      auto near_nodes = neighbours(v);
+      std::vector<int> around(near_nodes.begin(), near_nodes.end());
       std::stable_sort(around.begin(), around.end(), [&](int a, int b) {
         return (grid_.column(a) == grid_.column(v)) > (grid_.column(b) == grid_.column(v));
       });
@@ -340,8 +368,7 @@ bool Router::keep_access_clear(const std::vector<NetRoute>& routes, bool routed)
         int j = grid_.track(v) + dj;
         if (j < 0 || j >= grid_.tracks) continue;
         int m2 = grid_.id(M2, j, grid_.column(v));
-        Coord space = rules_.rule("M2.b");
-        if (too_close(pad, wire_box(m2), space) || too_close(pad, via_box(m2), space)) near[p].push_back(m2);
+        if (too_close(pad, wire_box(m2), m2_space_) || too_close(pad, via_box(m2), m2_space_)) near[p].push_back(m2);
       }
     }
     if (routed) {
@@ -383,6 +410,9 @@ RouteResult Router::run() {
   for (const auto& name : problem_.nets) add_net(name);
   for (const auto& f : problem_.fixed) add_net(f.net);
   const int nets = int(net_name_.size());
+  for (const auto& f : problem_.fixed)
+    if (f.layer == "Metal1" || f.layer == "Metal2")
+      fixed_.push_back({f.layer == "Metal1" ? M1 : M2, net_id_[f.net], f.box, spacing_to(f, rules_)});
 
   // Usable nodes and edges of each net
   wire_ok_.assign(size_t(nets), std::vector<char>(size_t(n), 0));

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds every finding raised against the Oxtrel architecture, with the failing case that makes it real, its severity, the fix taken into the plan and the test or run that shows the fix holds. Rows DR1 to DR12 come from the review of the first plan (Design review of the architecture). Rows R6-1 to R6-3 come from the second review, raised as issue 6. Rows C1 to C4 come from probes of the core on cells outside the library, row C5 from the first run of the block flow on characterised Liberty, and rows C6 and C7 from the probe cells of ``tests/cases/probes`` while the core was made ready for CPAL cells. A step is one of the order of work in Oxtrel architecture, section 13.
+This table holds every finding raised against the Oxtrel architecture, with the failing case that makes it real, its severity, the fix taken into the plan and the test or run that shows the fix holds. Rows DR1 to DR12 come from the review of the first plan (Design review of the architecture). Rows R6-1 to R6-3 come from the second review, raised as issue 6. Rows C1 to C4 come from probes of the core on cells outside the library, row C5 from the first run of the block flow on characterised Liberty, rows C6 and C7 from the probe cells of ``tests/cases/probes`` while the core was made ready for CPAL cells, and rows RV1 to RV5 from one reviewer's read of that change before it landed. A step is one of the order of work in Oxtrel architecture, section 13.
 
 A row is closed only when its covering test or run exists and passes in CI. Until then the finding stands in the pending list (``signoff/pending``) under the key ``plan:review:ID``, and no release is cut while that list holds a row. When you land the part that covers a finding, you update the row's status and remove its pending row in the same change. A fix may not ease a requirement or a locked row.
 
@@ -86,7 +86,7 @@ A row is closed only when its covering test or run exists and passes in CI. Unti
      - low
      - Exact search up to 14 devices a row and a deterministic heuristic above.
      - The placer tests in ``core/tests`` (14 fingers searched exactly, 15 by the heuristic). ``make bench``, which reports instruction counts under callgrind.
-     - Open in part. The search bound is covered, now on the longer row of the joint search (row C4). ``make bench`` counts the CPAL buffer probe at ``n5_w`` = 4.0 and the AO21 probe at 1.0 as well. In the change that closed C4 they took 123 and 334 million instructions, of which routing is about two thirds (callgrind), while the plan allows a PCell 50 ms. The count on CPAL_AO21 itself, at the widths the plan names, stays on the pending list until that cell exists (step 10).
+     - Open in part. The search bound is covered, now on the longer row of the joint search (row C4). ``make bench`` counts the CPAL buffer probe at ``n5_w`` = 4.0 and the AO21 probe at 1.0 as well. In the change that closed C4 they took 184 and 557 million instructions, most of it in routing (callgrind), while the plan allows a PCell 50 ms. The count on CPAL_AO21 itself, at the widths the plan names, stays on the pending list until that cell exists (step 10).
    * - R6-1
      - Stage 2 passing a 1 must lift X to at least VDD + VTN, which is 3.3 + 1.10 = 4.40 V at typ and 3.0 + 1.11 = 4.11 V at slow. While PHI2 still holds after A has returned to 0, N1 and N2 have 0 V on their gates and X on their drains, so their VGD is at least that level (about 4.7 V in the schematic trial) against the 3.6 V of the stress row. VGD does not depend on L, so a variant at L = 0.6 is stressed the same and a longer L cannot cure it (Oxtrel architecture, sections 3 and 7.4). Probe figures: see the note below the table.
      - high
@@ -114,9 +114,9 @@ A row is closed only when its covering test or run exists and passes in CI. Unti
    * - C2
      - The same probe found cell Metal2 on the pin access rows, which are the only rows where the core puts Metal2. In the probe AOI21, Metal2 of other nets left input A1 one free access point.
      - medium
-     - The router marks, for every signal pin, the Metal2 points that would come within M2.b of the landing pad at one of its access points. Other nets pay extra to use them (``access_cost``), and for a pin left with fewer than two clear points they are closed outright and the cell is routed again, at most ``router_rounds`` times. A signal pin's port (its 8/2 shapes and its LEF ``PORT``) leaves out any piece of its metal where a landing Via1 would crowd other metal, and that piece is listed under ``OBS``, so no cell Metal2 lies on an access point of another net's pin. The generator's guard still refuses a cell whose signal pin keeps fewer than two clear access points on its port.
-     - Core test "every probe routes, and every signal pin keeps two clear access points on its port". ``tests/test_probes.py``, whose own checker reads each probe's GDS and LEF. signoff's lef check on the probes.
-     - Closed. Closing every access point of every pin outright left the AO21 probe unroutable (row C7).
+     - The router marks, for every signal pin, the Metal2 points that would come within M2.b of the landing pad at one of its access points. Other nets pay extra to use them (``access_cost``), and for a pin left with fewer than two clear points they are closed outright and the cell is routed again, at most ``router_rounds`` times. A signal pin's port (its 8/2 shapes and its LEF ``PORT``, with the net's Metal2) leaves out any piece of its Metal1 where a landing Via1 would crowd another net's metal, and that piece is listed under ``OBS``. The generator's guard refuses a cell whose signal pin keeps fewer than two access points on its port where a landing keeps its space to all other metal as the LEF shows it, the pin's own Metal1 outside the port included.
+     - Core test "every probe routes, and every signal pin keeps two clear access points on its port". ``tests/test_probes.py``, whose own checkers read each probe's GDS and LEF, one of them the LEF alone as a block router sees it. signoff's lef check on the probes.
+     - Closed in part. Closing every access point of every pin outright left the AO21 probe unroutable (row C7), so other nets' Metal2 still crosses pin metal outside the port (row RV3).
    * - C3
      - In the probe CPAL buffer, PHI was routed as an ordinary 0.16 wide signal. It had no 0.29 wide strap over y 2.20 to 4.52, so a Via1 could not land on PHI3's stripe.
      - high
@@ -126,7 +126,7 @@ A row is closed only when its covering test or run exists and passes in CI. Unti
    * - C4
      - The placer orders each row alone and then searches the shift between rows. In the probe AOI21 no shift avoided a gate clash, so the pMOS row was placed beside the nMOS row (13 columns instead of 7), and the width depended on the device names. Above 14 fingers a row, the greedy order left a 16-finger CPAL buffer unroutable.
      - medium
-     - Both rows are ordered in one search. Fingers are sorted by their nets and sizes, never by device name or listing order. The row with fewer fingers is ordered every way that has the fewest diffusion breaks (up to ``block_orders`` orderings) and laid as one block. For each block the longer row is built finger by finger, one connected part of its diffusion graph after another, keeping only orderings that can still end with the fewest breaks (Euler's count of the chains that the remaining fingers need). The block's place is scored by the width in columns and then by the gates aligned on one net, and gates of different nets are never side by side. Every state is kept up to ``exact_search_limit`` (14) fingers in the longer row, and a beam of ``beam_width`` states above. Ties go to the shorter wiring (the columns each net spans), with the connected parts also tried in every order, and the generator tries the best ``placement_choices`` placements in turn until one routes. A gate on VDD whose column in the pMOS band is empty runs its poly across that band to a contact on the VDD rail, so no Metal1 wall crosses the cell.
+     - Both rows are ordered in one search. Fingers are sorted by their sizes and by ranks of their nets that follow from the circuit alone (row RV4), never by device or net names or listing order. The row with fewer fingers is ordered every way that has the fewest diffusion breaks (up to ``block_orders`` orderings) and laid as one block. For each block the longer row is built finger by finger, one connected part of its diffusion graph after another, keeping only orderings that can still end with the fewest breaks (Euler's count of the chains that the remaining fingers need). The block's place is scored by the width in columns and then by the gates aligned on one net, and gates of different nets are never side by side. Every state is kept up to ``exact_search_limit`` (14) fingers in the longer row, and a beam of ``beam_width`` states above. Ties go to the shorter wiring (the columns each net spans), with the connected parts also tried in every order, and the generator tries the best ``placement_choices`` placements in turn until one routes. A gate on VDD whose column in the pMOS band is empty runs its poly across that band to a contact on the VDD rail, so no Metal1 wall crosses the cell.
      - Core tests "renaming the devices and listing them in another order changes nothing" (the AOI21 probe in both orders gives 7 columns and the same shapes), "14 fingers a row are ordered exactly, 15 by the heuristic, each into a valid placement" and "the 16-finger CPAL buffer is placed by the heuristic and routes". The name-independence and width-record tests of ``tests/test_probes.py``. signoff's drc, abutment, lvs, pex, lef and original checks on every probe.
      - Closed. The probes' widths are in the table below. The block is one rigid group, so a pMOS row that could only fit by splitting across two parts of the nMOS row is placed beside them instead. No probe shows this, and it is not searched.
    * - C5
@@ -147,6 +147,55 @@ A row is closed only when its covering test or run exists and passes in CI. Unti
      - Metal2 near an access point costs extra at first and is closed only for a pin that would otherwise keep fewer than two clear points (row C2). A pin's port leaves out the pieces that other nets cross.
      - Every probe generating in the core test and in ``make probes``.
      - Closed. The cost and the number of rounds are settings of the rules file, not measured optima.
+
+One reviewer on the core for CPAL cells
+---------------------------------------
+
+The joint placer, the clock strap, the rail ties and the pin ports change the core that Oxtrel architecture,
+section 4, describes, so one reviewer read the change before it landed. The reviewer built it apart, ran the
+probes, OpenROAD's ``pin_access`` on their LEF and a few hundred small random cells, and stopped at five
+findings. Each row names the test that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 14 13
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - RV1
+     - Rearranging whole connected parts of the longer row for shorter wiring skipped the gate check, so in a six-device cell (N0 d/g5/c, N1 VSS/g3/f, N2 e/g2/VSS, N3 b/g3/Y, P4 VDD/g5/c, P5 Y/g2/f) the nMOS gate g3 and the pMOS gate g2 shared one poly column and one contact, shorting them.
+     - high
+     - Every placement, rearranged or not, is checked for gates of the two rows that crowd each other, and its aligned gates are counted again. The generator refuses a poly column that holds two gate nets.
+     - Core test "no placement tried puts gates of two nets on one poly column", which failed before the fix.
+     - Closed.
+   * - RV2
+     - Pieces left out of a signal pin's port went under ``OBS`` beside the port, and the pin net's Metal2 went there too, but the guard judged the GDS, where the net's own metal is no obstruction. In the LEF, pin Y of the 4.0 um buffer probe kept no clear access point, pin B of AND2 none and pin C_N of AO21 none, and ``pin_access`` chose a point on the gate-contact row inside the phase keep-out. PHI's own wire at y 2.02 to 2.18, under ``OBS``, came 0.115 from the via pad at PHI1's track on the strap.
+     - high
+     - The guard counts a pin's access points as the LEF shows them, the net's Metal1 outside the port being an obstruction. The net's Metal2 belongs to its port. Routed Metal1 of every net keeps M1.b from the via pads at the three phase tracks on the clock strap, and the generator refuses a cell whose metal comes nearer.
+     - ``tests/test_probes.py`` "test_lef_alone_keeps_landable_points", which reads only the LEF and failed on the probes before the fix, and its cases at M1.b and one grid step inside it.
+     - Closed.
+   * - RV3
+     - Other nets' Metal2 covers access points of a pin's metal in every CPAL probe, for example B's Metal2 along y 5.88 over B_N in AO21.
+     - medium
+     - None beyond row C2. In a cell of one nMOS row, Y and Y_N each join the two bands by a vertical Metal1 wire, and PHI has strips on both sides of one of them, so some net must cross a pin's metal. Only Metal2 can, and every Metal2 row is an access row. The crossed pieces are left out of the pin's port and listed under ``OBS``, so no Metal2 lies on an access point of a port.
+     - ``tests/test_probes.py`` "test_no_foreign_metal2_at_access_points" on the ports.
+     - Open on the pending list. Two tiers in the nMOS band (the next step of the core) change the arrangement, and the crossings are to be counted again there.
+   * - RV4
+     - Renaming internal nets changed the layout: XI renamed A9 in the XOR2 probe, and T and T_N renamed ZT and AT in the AO21 probe, because fingers were sorted on net names.
+     - medium
+     - Every net gets a rank from the circuit alone (pins by name, internal nets by the devices around them, refined until no more nets separate), and fingers are sorted on ranks. Only nets that nothing in the circuit tells apart keep their names as the last word.
+     - The probes ``PROBE_CPAL_XOR2_RENAMED`` and ``PROBE_CPAL_AO21_RENAMED``, compared with their originals in the core test on renaming and in ``tests/test_probes.py``.
+     - Closed.
+   * - RV5
+     - The shorter row is tried in at most ``block_orders`` (64) orderings, so it is not searched exactly even at a few fingers. A six-input NAND placed in 15 columns with five gates aligned, where 13 columns with six are possible. Lifting the cap took a six-input NAND's placement from 28 ms to 811 ms in the reviewer's run.
+     - medium
+     - Where the cap is reached, the orderings that follow the gates of the longer row's own best orderings are tried first. The six-input NAND now takes 13 columns. The row is still reported as not searched exactly.
+     - Core test "a pMOS row with more orderings than are tried still lines up with the nMOS row".
+     - Open on the pending list. The shorter row is exact only while its orderings with the fewest breaks number 64 or fewer.
 
 Widths of the probe cells
 -------------------------

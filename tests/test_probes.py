@@ -15,10 +15,12 @@ from layout_tools import CASES, LAYERS, ROOT, RULES, layer_region, read_layout, 
 PROBES = CASES / "probes"
 CHECKS = PROBES / "checks"
 CONFIG = ROOT / "signoff" / "probes.toml"
-RENAMED = "PROBE_AOI21_RENAMED"
+# Copies of a probe under other device or net names, for the name-independence tests only
+RENAMED = {"PROBE_AOI21_RENAMED": "PROBE_AOI21", "PROBE_CPAL_XOR2_RENAMED": "PROBE_CPAL_XOR2",
+           "PROBE_CPAL_AO21_RENAMED": "PROBE_CPAL_AO21"}
 LENGTH_RULES = ("M1.a", "M1.b", "M2.a", "M2.b", "M2.c", "M2.c1", "V1.a", "V1.b", "V1.c", "V1.c1")
 ALL_SOURCES = sorted(path.stem for path in PROBES.glob("*.cell"))
-SIGNED = [name for name in ALL_SOURCES if name != RENAMED]
+SIGNED = [name for name in ALL_SOURCES if name not in RENAMED]
 
 # Widest allowed width in sites, as `make probes` measured them with both MOS rows in one tier each,
 # in the change that ordered the rows together. A probe that grows wider, or stops generating, fails.
@@ -427,6 +429,36 @@ def landing_shortfalls(cell, template):
     return short
 
 
+def lef_landable_points(macro, pin, width, template):
+    """Access points of a pin that a block router can land on, judged on the LEF alone.
+
+    Every OBS shape and every other pin's port is foreign metal, the pin's own metal outside its PORT too.
+    """
+    foreign = {"Metal1": kdb.Region(), "Metal2": kdb.Region()}
+    for layer, box in macro.obs:
+        if layer in foreign:
+            foreign[layer].insert(box)
+    for name, entry in macro.pins.items():
+        if name != pin:
+            for layer, box in entry.ports:
+                if layer in foreign:
+                    foreign[layer].insert(box)
+    boxes = macro.port_boxes(pin)
+    if macro.pins[pin].use == "clock":
+        cut = template.rule("V1.a")
+        points = set()
+        for box in boxes:
+            x = box.left + (box.width() - cut) // 2 // template.grid * template.grid + cut // 2
+            points.update((x, y) for y in template.phase_tracks if box.contains(kdb.Point(x, y)))
+    else:
+        tracks = range(template.metal2_offset, width, template.metal2_pitch)
+        points = {(x, y) for x in tracks for y in template.access_y
+                  for box in boxes if box.contains(kdb.Point(x, y))}
+    return sorted(point for point in points
+                  if nearest(foreign["Metal1"], metal1_pad(point, template)) >= template.rule("M1.b")
+                  and nearest(foreign["Metal2"], metal2_pad(point, template)) >= template.rule("M2.b"))
+
+
 # Clock strap
 
 def clock_strap_faults(macro, pin, template):
@@ -599,10 +631,11 @@ def probe(generate, generated, probe_folder, template):
 def test_probe_sources_are_complete():
     print(f"probe sources: {', '.join(ALL_SOURCES)}")
     assert set(WIDTH_RECORD) == set(SIGNED)
-    assert RENAMED in ALL_SOURCES
+    assert set(RENAMED) <= set(ALL_SOURCES)
     for name in ALL_SOURCES:
         assert read_source(name)["cell"]["name"] == name
-    assert not (PROBES / f"{RENAMED}.spice").exists()
+    for name in RENAMED:
+        assert not (PROBES / f"{name}.spice").exists()
 
 
 @pytest.mark.parametrize("name", SIGNED)
@@ -716,9 +749,11 @@ def layer_contents(layout):
     return contents
 
 
-def test_device_names_do_not_change_layout(probe):
-    first, second = probe("PROBE_AOI21"), probe(RENAMED)
-    print(f"PROBE_AOI21: {first.sites} sites, {RENAMED}: {second.sites} sites")
+@pytest.mark.parametrize("renamed", sorted(RENAMED))
+def test_names_do_not_change_layout(renamed, probe):
+    original = RENAMED[renamed]
+    first, second = probe(original), probe(renamed)
+    print(f"{original}: {first.sites} sites, {renamed}: {second.sites} sites")
     assert first.sites == second.sites
 
     # Compare every layer and every label
@@ -1115,3 +1150,59 @@ def test_bad_rules_raise(section, key, value, tmp_path):
     with pytest.raises(CheckError) as error:
         read_template(rules)
     print(f"rules with {key} changed: {error.value}")
+
+
+@pytest.mark.parametrize("name", SIGNED)
+def test_lef_alone_keeps_landable_points(name, probe, template):
+    built = probe(name)
+    macro = built.cell.macro
+    for pin, entry in macro.pins.items():
+        if entry.use not in ("signal", "clock"):
+            continue
+        landable = lef_landable_points(macro, pin, built.cell.width, template)
+        needed = len(template.phase_tracks) if entry.use == "clock" else 2
+        print(f"{name}: {pin} has {len(landable)} landable points in the LEF, {needed} needed")
+        assert len(landable) >= needed, f"{name}: {pin} keeps {len(landable)} landable points in its LEF"
+
+
+def lef_case(template, obstacles):
+    """A one-pin macro whose port is a strap over the lower access rows, with OBS boxes on Metal1."""
+    x = template.metal2_offset + template.metal2_pitch
+    strap = kdb.Box(x - 80, template.access_y[0] - 100, x + 80, template.access_y[1] + 100)
+    macro = LefMacro("CASE", size=(3 * template.site_width, template.height))
+    macro.pins["A"] = LefPin("A", "input", "signal", [("Metal1", strap)])
+    macro.obs = [("Metal1", box) for box in obstacles]
+    return macro, x
+
+
+def obstacle_right_of(template, x, gap):
+    pad = metal1_pad((x, template.access_y[0]), template)
+    return kdb.Box(pad.right + gap, template.access_y[0] - 500, pad.right + gap + 160, template.access_y[1] + 500)
+
+
+def test_lef_landing_at_m1b_from_obs_passes(template):
+    macro, x = lef_case(template, [])
+    macro.obs = [("Metal1", obstacle_right_of(template, x, template.rule("M1.b")))]
+    assert len(lef_landable_points(macro, "A", 3 * template.site_width, template)) == 2
+
+
+def test_lef_landing_one_grid_step_inside_m1b_fails(template):
+    macro, x = lef_case(template, [])
+    macro.obs = [("Metal1", obstacle_right_of(template, x, template.rule("M1.b") - template.grid))]
+    assert lef_landable_points(macro, "A", 3 * template.site_width, template) == []
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_lef_landing_nearest_obs_decides(order, template):
+    macro, x = lef_case(template, [])
+    near = obstacle_right_of(template, x, template.rule("M1.b") - template.grid)
+    far = obstacle_right_of(template, x, 2 * template.rule("M1.b"))
+    macro.obs = [("Metal1", box) for box in ([near, far] if order == 0 else [far, near])]
+    assert lef_landable_points(macro, "A", 3 * template.site_width, template) == []
+
+
+def test_lef_landing_sees_other_pins_ports(template):
+    macro, x = lef_case(template, [])
+    other = obstacle_right_of(template, x, template.rule("M1.b") - template.grid)
+    macro.pins["B"] = LefPin("B", "input", "signal", [("Metal1", other)])
+    assert lef_landable_points(macro, "A", 3 * template.site_width, template) == []

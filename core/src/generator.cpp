@@ -89,6 +89,7 @@ struct Builder {
   void logic_cell(const Placement& pl);
   void extend_straps(std::vector<Rect>& fixed);
   void clock_strap(const Placement& pl, std::vector<Rect>& fixed);
+  std::vector<Box> strap_landings() const;
   void finish();
 };
 
@@ -164,6 +165,7 @@ void Builder::logic_cell(const Placement& pl) {
     const Column& p = pl.pmos.columns[size_t(c)];
     bool ng = n.kind == ColumnKind::Gate, pg = p.kind == ColumnKind::Gate;
     if (!ng && !pg) continue;
+    if (ng && pg && n.net != p.net) throw Error("gates of " + n.net + " and " + p.net + " share a poly column");
     std::string net = ng ? n.net : p.net;
     Coord x = x_of(c);
 
@@ -203,6 +205,7 @@ void Builder::logic_cell(const Placement& pl) {
   problem.width = width;
   problem.height = h;
   problem.fixed = fixed;
+  problem.landings = strap_landings();
   std::set<std::string> seen;
   for (const auto& pin : spec.pins)
     if (pin.use == "signal") problem.pin_nets.insert(pin.name);
@@ -243,8 +246,7 @@ void Builder::clock_strap(const Placement& pl, std::vector<Rect>& fixed) {
   if (!clock) return;
 
   Coord pitch = rules.length("metal2_pitch"), offset = rules.length("metal2_offset");
-  Coord half = rules.length("phi_pin_width") / 2;
-  half += half % rules.grid();
+  Coord half = (rules.length("phi_pin_width") / 2 + rules.grid() - 1) / rules.grid() * rules.grid();
   auto span = rules.range("phi_pin_y");
 
   // Columns that hold the net in both rows come first
@@ -289,6 +291,15 @@ void Builder::clock_strap(const Placement& pl, std::vector<Rect>& fixed) {
   throw Error("pin " + clock->name + " has no column where its strap can be drawn");
 }
 
+// Metal1 pads of the block's vias on the clock strap, one at each phase track
+std::vector<Box> Builder::strap_landings() const {
+  std::vector<Box> pads;
+  if (strap_net.empty()) return pads;
+  Coord x = (strap.x0 + strap.x1) / 2;
+  for (Coord y : rules.lengths("phase_tracks")) pads.push_back(via_pad("Metal1", x, y, rules));
+  return pads;
+}
+
 // Lengthen a strap to a track it nearly reaches, so that no wire leaves a notch
 void Builder::extend_straps(std::vector<Rect>& fixed) {
   Coord tpitch = rules.length("metal1_pitch"), h = rules.length("height");
@@ -315,7 +326,8 @@ void Builder::extend_straps(std::vector<Rect>& fixed) {
 
 namespace {
 
-// Metal of a cell as a landing at an access point sees it: each layer's boxes with their spacing
+// Metal of a cell as a landing at an access point sees it: each layer's boxes with their spacing. In the
+// LEF view the pin's own Metal1 outside its port is an obstruction like any other net's.
 struct Landing {
   struct Piece {
     Box box;
@@ -326,16 +338,25 @@ struct Landing {
   Coord space[3];
   Box pad[3];  // about the origin
 
-  Landing(const Shapes& shapes, const std::string& pin, const Rules& rules) {
+  Landing(const Shapes& shapes, const std::string& pin, const Rules& rules, bool lef_view) {
     space[0] = rules.rule("M1.b");
     space[1] = rules.rule("M2.b");
     space[2] = rules.rule("V1.b");
     pad[0] = via_pad("Metal1", 0, 0, rules);
     pad[1] = via_pad("Metal2", 0, 0, rules);
     pad[2] = via_cut(0, 0, rules);
+    std::vector<Box> port;
+    for (const auto& r : shapes.rects)
+      if (r.layer == "Metal1_pin" && r.net == pin) port.push_back(r.box);
     for (const auto& r : shapes.rects) {
       int layer = r.layer == "Metal1" ? 0 : r.layer == "Metal2" ? 1 : r.layer == "Via1" ? 2 : -1;
-      if (layer >= 0) pieces.push_back({r.box, layer, r.net == pin});
+      if (layer < 0) continue;
+      bool own = r.net == pin;
+      if (own && lef_view && layer == 0)
+        own = std::any_of(port.begin(), port.end(), [&](const Box& b) {
+          return b.x0 <= r.box.x0 && r.box.x1 <= b.x1 && b.y0 <= r.box.y0 && r.box.y1 <= b.y1;
+        });
+      pieces.push_back({r.box, layer, own});
     }
   }
 
@@ -354,7 +375,7 @@ struct Landing {
 
 int crowded_points(const Shapes& shapes, const std::string& pin, const Box& piece, const Rules& rules) {
   Coord pitch = rules.length("metal2_pitch"), offset = rules.length("metal2_offset");
-  Landing landing(shapes, pin, rules);
+  Landing landing(shapes, pin, rules, false);
   int crowded = 0;
   for (Coord x = offset; x < shapes.width; x += pitch)
     for (Coord y : rules.lengths("access_y"))
@@ -372,7 +393,7 @@ int free_access_points(const Shapes& shapes, const std::string& pin, const Rules
   std::vector<Box> own;
   for (const auto& r : shapes.rects)
     if (r.layer == layer && r.net == pin) own.push_back(r.box);
-  Landing landing(shapes, pin, rules);
+  Landing landing(shapes, pin, rules, has_port);
   int free = 0;
   for (Coord x = offset; x < shapes.width; x += pitch)
     for (Coord y : rules.lengths("access_y")) {
@@ -413,7 +434,7 @@ void Builder::finish() {
       out.labels.push_back({"Metal1_text", (strap.x0 + strap.x1) / 2, (strap.y0 + strap.y1) / 2, net});
       continue;
     }
-    // A signal pin's port leaves out any piece where a landing would crowd other metal
+    // A signal pin's port leaves out any piece where a landing would crowd another net's metal
     if (pin) {
       for (const auto& m : metal)
         if (pin->use != "signal" || crowded_points(out, net, m, rules) == 0) extra.push_back({"Metal1_pin", m, net});
@@ -436,6 +457,13 @@ void Builder::finish() {
     out.labels.push_back({"Metal1_text", lx, ly, net});
   }
   for (auto& r : extra) out.rects.push_back(r);
+
+  // The block's vias land on the strap at every phase track, clear of all other metal in the LEF view
+  for (const auto& pad : strap_landings())
+    for (const auto& r : out.rects)
+      if (r.layer == "Metal1" && !(r.net == strap_net && r.box.x0 == strap.x0 && r.box.x1 == strap.x1) &&
+          gap_squared(pad, r.box) < double(rules.rule("M1.b")) * double(rules.rule("M1.b")))
+        throw Error("pin " + strap_net + " has metal too near a landing on its strap");
 
   // Every signal pin keeps two access points that the block router can land on
   for (const auto& pin : spec.pins)

@@ -42,7 +42,7 @@ std::string write_lef(const Shapes& shapes, const Rules& rules, const std::strin
   out << "  SYMMETRY X Y ;\n";
   out << "  SITE " << site << " ;\n";
 
-  // A pin's port is its pin shapes; the rest of its net's metal joins the obstructions
+  // A pin's port is its pin shapes and its net's Metal2, a clock pin's only its strap; all else is under OBS
   auto port_of = [&](const std::string& net) {
     std::vector<Box> boxes;
     for (const auto& r : shapes.rects)
@@ -64,6 +64,14 @@ std::string write_lef(const Shapes& shapes, const Rules& rules, const std::strin
       out << "      LAYER Metal1 ;\n";
       rects(out, rules, ports[p.name], "        ");
     }
+    std::vector<Box> upper;
+    if (p.use != "clock")
+      for (const auto& r : shapes.rects)
+        if (r.layer == "Metal2" && r.net == p.name) upper.push_back(r.box);
+    if (!upper.empty()) {
+      out << "      LAYER Metal2 ;\n";
+      rects(out, rules, upper, "        ");
+    }
     out << "    END\n";
     out << "  END " << p.name << "\n";
   }
@@ -77,7 +85,9 @@ std::string write_lef(const Shapes& shapes, const Rules& rules, const std::strin
   std::vector<Box> obs1, obs2;
   for (const auto& r : shapes.rects) {
     if (r.layer == "Metal1" && !in_port(r)) obs1.push_back(r.box);
-    if (r.layer == "Metal2") obs2.push_back(r.box);
+    bool pin_metal2 = false;
+    for (const auto& p : shapes.pins) pin_metal2 |= p.name == r.net && p.use != "clock";
+    if (r.layer == "Metal2" && !pin_metal2) obs2.push_back(r.box);
   }
   if (!obs1.empty() || !obs2.empty()) {
     out << "  OBS\n";

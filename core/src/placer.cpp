@@ -7,6 +7,7 @@
 #include <functional>
 #include <map>
 #include <numeric>
+#include <set>
 #include <tuple>
 #include <unordered_map>
 
@@ -67,6 +68,7 @@ struct RowProblem {
 struct Unit {
   int finger = 0;
   bool flip = false;
+  bool operator==(const Unit& o) const { return finger == o.finger && flip == o.flip; }
 };
 
 // Fewest diffusion breaks still needed to lay the fingers outside used, when the row so far ends on net end.
@@ -146,11 +148,16 @@ Laid lay(const RowProblem& p, const std::vector<Unit>& units, const Grid& grid) 
 }
 
 // Every ordering of a row with the fewest breaks, identical fingers taken once, up to a limit
-std::vector<std::vector<Unit>> all_orders(const RowProblem& p, size_t limit, bool& complete) {
+std::vector<std::vector<Unit>> all_orders(const RowProblem& p, size_t limit, bool& complete,
+                                          std::vector<int> visit = {}) {
   std::vector<std::vector<Unit>> out;
   complete = true;
   const int n = int(p.fingers.size());
   if (n == 0) return {{}};
+  if (visit.empty()) {
+    visit.resize(size_t(n));
+    std::iota(visit.begin(), visit.end(), 0);
+  }
   const int best = future_breaks(p, 0, -1);
   std::vector<Unit> path;
   std::function<void(std::uint64_t, int, int)> walk = [&](std::uint64_t used, int end, int breaks) {
@@ -160,7 +167,7 @@ std::vector<std::vector<Unit>> all_orders(const RowProblem& p, size_t limit, boo
       out.push_back(path);
       return;
     }
-    for (int f = 0; f < n; ++f) {
+    for (int f : visit) {
       if (used >> f & 1) continue;
       if (f > 0 && p.kind[f - 1] == p.kind[f] && !(used >> (f - 1) & 1)) continue;
       if (!p.may_follow(path.empty() ? -1 : path.back().finger, used, f)) continue;
@@ -500,6 +507,27 @@ long wiring_of(const Placement& pl) {
   return total;
 }
 
+// Gates of the two rows never crowd each other; counts the columns whose gates share one net
+bool gates_apart(const Placement& pl, const Grid& grid, int& aligned) {
+  aligned = 0;
+  Coord longest = 0;
+  for (const Row* row : {&pl.nmos, &pl.pmos})
+    for (const auto& f : row->fingers) longest = std::max(longest, f.l);
+  const int reach = int(ceil_div(grid.gate_space + longest, grid.pitch));
+  for (int c = 0; c < pl.columns; ++c) {
+    const Column& n = pl.nmos.columns[size_t(c)];
+    if (n.kind != ColumnKind::Gate) continue;
+    for (int d = std::max(0, c - reach); d <= std::min(pl.columns - 1, c + reach); ++d) {
+      const Column& p = pl.pmos.columns[size_t(d)];
+      if (p.kind != ColumnKind::Gate) continue;
+      Coord ln = pl.nmos.fingers[size_t(n.finger)].l, lp = pl.pmos.fingers[size_t(p.finger)].l;
+      if (grid.clash(std::abs(c - d), ln, lp, n.net == p.net)) return false;
+      if (c == d) ++aligned;
+    }
+  }
+  return true;
+}
+
 std::string signature(const Placement& pl) {
   std::string s;
   for (const Row* row : {&pl.nmos, &pl.pmos}) {
@@ -512,11 +540,66 @@ std::string signature(const Placement& pl) {
 
 }  // namespace
 
+namespace {
+
+// A rank for every net that follows from the circuit alone: pins keep their names, and internal nets are told
+// apart by the devices around them, refined until no more nets separate. Only nets that nothing in the
+// circuit tells apart keep their names as the last word.
+std::map<std::string, int> net_ranks(const CellSpec& spec) {
+  std::map<std::string, std::string> colour;
+  for (const auto& p : spec.pins) colour[p.name] = "pin " + p.name;
+  for (const auto& n : spec.internal) colour[n] = "internal";
+  auto ranks = [&]() {
+    std::map<std::string, int> index;
+    for (const auto& [net, c] : colour) index[c] = 0;
+    int k = 0;
+    for (auto& [c, i] : index) i = k++;
+    std::map<std::string, int> out;
+    for (const auto& [net, c] : colour) out[net] = index[c];
+    return out;
+  };
+  auto distinct = [](const std::map<std::string, int>& r) {
+    std::set<int> values;
+    for (const auto& [net, value] : r) values.insert(value);
+    return values.size();
+  };
+  auto rank = ranks();
+  for (size_t round = 0; round < colour.size(); ++round) {
+    std::map<std::string, std::vector<std::string>> seen;
+    for (const auto& d : spec.devices) {
+      std::string size = d.type + " " + std::to_string(d.w) + " " + std::to_string(d.l) + " " + std::to_string(d.fingers);
+      int g = rank[d.gate], a = rank[d.source], b = rank[d.drain];
+      seen[d.gate].push_back("gate of " + size + " " + std::to_string(std::min(a, b)) + " " + std::to_string(std::max(a, b)));
+      seen[d.source].push_back("end of " + size + " " + std::to_string(g) + " " + std::to_string(b));
+      seen[d.drain].push_back("end of " + size + " " + std::to_string(g) + " " + std::to_string(a));
+    }
+    std::map<std::string, std::string> next;
+    for (const auto& [net, c] : colour) {
+      auto list = seen[net];
+      std::sort(list.begin(), list.end());
+      std::string text = std::to_string(rank[net]);
+      for (const auto& item : list) text += "; " + item;
+      next[net] = text;
+    }
+    size_t count = distinct(rank);
+    colour = next;
+    rank = ranks();
+    if (distinct(rank) == count) break;
+  }
+  return rank;
+}
+
+}  // namespace
+
 std::vector<Finger> make_fingers(const CellSpec& spec, const Rules& rules, bool pmos) {
   auto band = rules.range(pmos ? "pmos_band" : "nmos_band");
   Coord band_height = band.second - band.first;
   Coord narrowest = rules.rule("Cnt.a") + 2 * rules.rule("Cnt.c");
   Coord grid = rules.grid();
+  auto rank = net_ranks(spec);
+  auto before = [&](const std::string& a, const std::string& b) {
+    return rank.at(a) != rank.at(b) ? rank.at(a) < rank.at(b) : a < b;
+  };
   std::vector<Finger> fingers;
   for (size_t i = 0; i < spec.devices.size(); ++i) {
     const auto& d = spec.devices[i];
@@ -531,8 +614,8 @@ std::vector<Finger> make_fingers(const CellSpec& spec, const Rules& rules, bool 
       f.w = (units / nf + (k < units % nf ? 1 : 0)) * grid;
       f.l = d.l;
       f.gate = d.gate;
-      f.left = std::min(d.source, d.drain);
-      f.right = std::max(d.source, d.drain);
+      f.left = before(d.source, d.drain) ? d.source : d.drain;
+      f.right = before(d.source, d.drain) ? d.drain : d.source;
       if (f.w < narrowest) throw Error("device " + d.name + " is too narrow for a contact in each finger");
       if (f.w > band_height) throw Error("device " + d.name + " does not fit its band in " + std::to_string(nf) + " fingers");
       fingers.push_back(f);
@@ -540,8 +623,10 @@ std::vector<Finger> make_fingers(const CellSpec& spec, const Rules& rules, bool 
   }
 
   // Order by what the circuit says, never by device name or listing order
-  std::stable_sort(fingers.begin(), fingers.end(), [](const Finger& a, const Finger& b) {
-    return std::tie(a.gate, a.left, a.right, a.w, a.l) < std::tie(b.gate, b.left, b.right, b.w, b.l);
+  std::stable_sort(fingers.begin(), fingers.end(), [&](const Finger& a, const Finger& b) {
+    auto key = [&](const Finger& f) { return std::make_tuple(rank.at(f.gate), rank.at(f.left), rank.at(f.right), f.w, f.l); };
+    if (key(a) != key(b)) return key(a) < key(b);
+    return std::tie(a.gate, a.left, a.right) < std::tie(b.gate, b.left, b.right);
   });
   return fingers;
 }
@@ -578,6 +663,31 @@ std::vector<Placement> place_all(const CellSpec& spec, const Rules& rules) {
   auto blocks = all_orders(shorter, size_t(rules.generator_int("block_orders")), complete);
   bool long_exact = int(longer.fingers.size()) <= limit;
 
+  // Where the shorter row has too many orderings to try them all, first try those that follow the gates
+  // of the longer row's own best orderings
+  if (!complete) {
+    Laid none;
+    auto alone = LongSearch(longer, none, grid, long_exact ? SIZE_MAX : beam).run();
+    std::vector<std::vector<Unit>> guided;
+    for (size_t k = 0; k < alone.size() && k < 2; ++k) {
+      std::map<int, int> position;
+      Laid laid = lay(longer, alone[k].order, grid);
+      for (const auto& g : laid.gates) position.emplace(g.net, int(position.size()));
+      std::vector<int> visit(shorter.fingers.size());
+      std::iota(visit.begin(), visit.end(), 0);
+      auto at = [&](int f) {
+        auto it = position.find(shorter.gate[size_t(f)]);
+        return it == position.end() ? INT_MAX : it->second;
+      };
+      std::stable_sort(visit.begin(), visit.end(), [&](int a, int b) { return at(a) < at(b); });
+      bool found = true;
+      for (auto& order : all_orders(shorter, 1, found, visit)) guided.push_back(order);
+    }
+    for (auto& order : blocks)
+      if (std::find(guided.begin(), guided.end(), order) == guided.end()) guided.push_back(order);
+    blocks = guided;
+  }
+
   struct Ranked {
     Placement placement;
     int width, aligned;
@@ -597,7 +707,7 @@ std::vector<Placement> place_all(const CellSpec& spec, const Rules& rules) {
     pl.columns = int(std::max(pl.nmos.columns.size(), pl.pmos.columns.size()));
     pl.nmos.columns.resize(size_t(pl.columns));
     pl.pmos.columns.resize(size_t(pl.columns));
-    pl.aligned = aligned;
+    if (!gates_apart(pl, grid, pl.aligned) || pl.aligned < aligned) return;
     pl.wiring = wiring_of(pl);
     std::string key = signature(pl);
     if (seen.count(key)) return;

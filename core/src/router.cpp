@@ -149,6 +149,9 @@ bool Router::box_ok(int net, const Box& box, int layer, bool connects) const {
   Coord margin = (layer == M1 ? m1_space_ : m2_space_) / 2;
   if (box.x0 < margin || box.x1 > problem_.width - margin) return false;
   if (layer == M2 && box.y1 > keepout_.first && box.y0 < keepout_.second) return false;
+  if (layer == M1)
+    for (const auto& pad : problem_.landings)
+      if (too_close(box, pad, m1_space_)) return false;
   for (const auto& f : fixed_) {
     if (f.layer != layer) continue;
     bool same = f.net == net;

@@ -48,7 +48,7 @@ bool gates_apart(const oxtrel::Placement& pl) {
 
 }  // namespace
 
-TEST_CASE("renaming the devices and listing them in another order changes nothing") {
+TEST_CASE("renaming the devices or internal nets and listing them in another order changes nothing") {
   auto rules = project_rules();
   auto a = probe("PROBE_AOI21", rules);
   auto b = probe("PROBE_AOI21_RENAMED", rules);
@@ -61,6 +61,16 @@ TEST_CASE("renaming the devices and listing them in another order changes nothin
     CHECK(a.labels[k].text == b.labels[k].text);
     CHECK(a.labels[k].x == b.labels[k].x);
     CHECK(a.labels[k].y == b.labels[k].y);
+  }
+
+  // Internal nets under other names give the same shapes
+  for (const char* name : {"PROBE_CPAL_XOR2", "PROBE_CPAL_AO21"}) {
+    auto original = probe(name, rules), renamed = probe(std::string(name) + "_RENAMED", rules);
+    REQUIRE(original.rects.size() == renamed.rects.size());
+    for (size_t k = 0; k < original.rects.size(); ++k) {
+      CHECK(original.rects[k].layer == renamed.rects[k].layer);
+      CHECK(original.rects[k].box == renamed.rects[k].box);
+    }
   }
 
   // Listed backwards, the AOI21 that came out 13 columns wide is placed in 7
@@ -178,4 +188,47 @@ TEST_CASE("a gate on VDD is tied to the VDD rail inside the cell, clear of a TAP
         CHECK(h - tie - p.box.y1 >= rules.rule("Gat.d"));
   }
   CHECK(ties == 2);  // N9 and N10
+}
+
+TEST_CASE("no placement tried puts gates of two nets on one poly column") {
+  // Rearranging whole parts once put nMOS gate g3 under pMOS gate g2 in this cell
+  auto rules = project_rules();
+  std::string text = "[cell]\nname = \"R\"\nkind = \"static\"\ninternal = [\"b\", \"c\", \"d\", \"e\", \"f\", \"g2\", \"g3\", \"g5\"]\n"
+                     "[[pin]]\nname = \"Y\"\ndirection = \"output\"\nuse = \"signal\"\n"
+                     "[[pin]]\nname = \"VDD\"\ndirection = \"inout\"\nuse = \"power\"\n"
+                     "[[pin]]\nname = \"VSS\"\ndirection = \"inout\"\nuse = \"ground\"\n";
+  struct D {
+    const char *name, *type, *drain, *gate, *source;
+  };
+  for (const D& d : {D{"N0", "nmos", "d", "g5", "c"}, D{"N1", "nmos", "VSS", "g3", "f"}, D{"N2", "nmos", "e", "g2", "VSS"},
+                     D{"N3", "nmos", "b", "g3", "Y"}, D{"P4", "pmos", "VDD", "g5", "c"}, D{"P5", "pmos", "Y", "g2", "f"}})
+    text += std::string("[[device]]\nname = \"") + d.name + "\"\ntype = \"sg13_hv_" + d.type + "\"\nw = 0.5\nl = " +
+            (std::string(d.type) == "nmos" ? "0.45" : "0.4") + "\ndrain = \"" + d.drain + "\"\ngate = \"" + d.gate +
+            "\"\nsource = \"" + d.source + "\"\n";
+  auto spec = oxtrel::parse_cell(text, "r.cell", rules);
+  auto all = oxtrel::place_all(spec, rules);
+  REQUIRE_FALSE(all.empty());
+  for (const auto& pl : all) CHECK(gates_apart(pl));
+}
+
+TEST_CASE("a pMOS row with more orderings than are tried still lines up with the nMOS row") {
+  // Six parallel pMOS have more orderings with the fewest breaks than block_orders, so only some are tried
+  auto rules = project_rules();
+  std::string text = "[cell]\nname = \"NAND6\"\nkind = \"static\"\ninternal = [\"m1\", \"m2\", \"m3\", \"m4\", \"m5\"]\n";
+  for (int k = 0; k < 6; ++k) text += "[[pin]]\nname = \"A" + std::to_string(k) + "\"\ndirection = \"input\"\nuse = \"signal\"\n";
+  text += "[[pin]]\nname = \"Y\"\ndirection = \"output\"\nuse = \"signal\"\n"
+          "[[pin]]\nname = \"VDD\"\ndirection = \"inout\"\nuse = \"power\"\n"
+          "[[pin]]\nname = \"VSS\"\ndirection = \"inout\"\nuse = \"ground\"\n";
+  for (int k = 0; k < 6; ++k) {
+    std::string lower = k == 0 ? "VSS" : "m" + std::to_string(k), upper = k == 5 ? "Y" : "m" + std::to_string(k + 1);
+    text += "[[device]]\nname = \"N" + std::to_string(k) + "\"\ntype = \"sg13_hv_nmos\"\nw = 0.8\nl = 0.45\ndrain = \"" + upper +
+            "\"\ngate = \"A" + std::to_string(k) + "\"\nsource = \"" + lower + "\"\n";
+    text += "[[device]]\nname = \"P" + std::to_string(k) + "\"\ntype = \"sg13_hv_pmos\"\nw = 1.0\nl = 0.4\ndrain = \"Y\"\ngate = \"A" +
+            std::to_string(k) + "\"\nsource = \"VDD\"\n";
+  }
+  auto pl = oxtrel::place(oxtrel::parse_cell(text, "nand6.cell", rules), rules);
+  std::cout << "NAND6: " << pl.columns << " columns, " << pl.aligned << " gates aligned\n";
+  CHECK(pl.columns == 13);
+  CHECK(pl.aligned == 6);
+  CHECK_FALSE(pl.pmos.exact);
 }

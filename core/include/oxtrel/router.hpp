@@ -16,6 +16,7 @@ struct RouteProblem {
   std::vector<Rect> fixed;                 // Metal1 shapes already drawn, with nets
   std::vector<std::string> nets;           // nets to connect, in routing order
   std::set<std::string> pin_nets;          // nets that need two access points
+  std::vector<Box> landings;               // Metal1 pads of block-level vias that routed Metal1 keeps M1.b from
 };
 
 struct RouteResult {

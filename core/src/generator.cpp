@@ -322,10 +322,6 @@ void Builder::extend_straps(std::vector<Rect>& fixed) {
   }
 }
 
-}  // namespace
-
-namespace {
-
 // Metal of a cell as a landing at an access point sees it: each layer's boxes with their spacing. In the
 // LEF view the pin's own Metal1 outside its port is an obstruction like any other net's.
 struct Landing {
@@ -337,8 +333,11 @@ struct Landing {
   std::vector<Piece> pieces;
   Coord space[3];
   Box pad[3];  // about the origin
+  Coord pitch, offset;
+  std::vector<Coord> rows;
 
-  Landing(const Shapes& shapes, const std::string& pin, const Rules& rules, bool lef_view) {
+  Landing(const Shapes& shapes, const std::string& pin, const Rules& rules, bool lef_view)
+      : pitch(rules.length("metal2_pitch")), offset(rules.length("metal2_offset")), rows(rules.lengths("access_y")) {
     space[0] = rules.rule("M1.b");
     space[1] = rules.rule("M2.b");
     space[2] = rules.rule("V1.b");
@@ -353,11 +352,18 @@ struct Landing {
       if (layer < 0) continue;
       bool own = r.net == pin;
       if (own && lef_view && layer == 0)
-        own = std::any_of(port.begin(), port.end(), [&](const Box& b) {
-          return b.x0 <= r.box.x0 && r.box.x1 <= b.x1 && b.y0 <= r.box.y0 && r.box.y1 <= b.y1;
-        });
+        own = std::any_of(port.begin(), port.end(), [&](const Box& b) { return r.box.within(b); });
       pieces.push_back({r.box, layer, own});
     }
+  }
+
+  // Access points inside one piece where a landing would not keep its space
+  int crowded(const Box& piece, Coord width) const {
+    int count = 0;
+    for (Coord x = offset; x < width; x += pitch)
+      for (Coord y : rows)
+        if (piece.contains(x, y) && !clear(x, y)) ++count;
+    return count;
   }
 
   // Whether a Via1 with its pads at the point keeps its space to every other net's metal
@@ -374,18 +380,10 @@ struct Landing {
 }  // namespace
 
 int crowded_points(const Shapes& shapes, const std::string& pin, const Box& piece, const Rules& rules) {
-  Coord pitch = rules.length("metal2_pitch"), offset = rules.length("metal2_offset");
-  Landing landing(shapes, pin, rules, false);
-  int crowded = 0;
-  for (Coord x = offset; x < shapes.width; x += pitch)
-    for (Coord y : rules.lengths("access_y"))
-      if (piece.contains(x, y) && !landing.clear(x, y)) ++crowded;
-  return crowded;
+  return Landing(shapes, pin, rules, false).crowded(piece, shapes.width);
 }
 
 int free_access_points(const Shapes& shapes, const std::string& pin, const Rules& rules) {
-  Coord pitch = rules.length("metal2_pitch"), offset = rules.length("metal2_offset");
-
   // The pin's port where it has one, else all of its Metal1
   bool has_port = std::any_of(shapes.rects.begin(), shapes.rects.end(),
                               [&](const Rect& r) { return r.layer == "Metal1_pin" && r.net == pin; });
@@ -395,8 +393,8 @@ int free_access_points(const Shapes& shapes, const std::string& pin, const Rules
     if (r.layer == layer && r.net == pin) own.push_back(r.box);
   Landing landing(shapes, pin, rules, has_port);
   int free = 0;
-  for (Coord x = offset; x < shapes.width; x += pitch)
-    for (Coord y : rules.lengths("access_y")) {
+  for (Coord x = landing.offset; x < shapes.width; x += landing.pitch)
+    for (Coord y : landing.rows) {
       bool on_pin = std::any_of(own.begin(), own.end(), [&](const Box& b) { return b.contains(x, y); });
       if (on_pin) free += landing.clear(x, y);
     }
@@ -436,8 +434,9 @@ void Builder::finish() {
     }
     // A signal pin's port leaves out any piece where a landing would crowd another net's metal
     if (pin) {
+      Landing landing(out, net, rules, false);
       for (const auto& m : metal)
-        if (pin->use != "signal" || crowded_points(out, net, m, rules) == 0) extra.push_back({"Metal1_pin", m, net});
+        if (pin->use != "signal" || landing.crowded(m, out.width) == 0) extra.push_back({"Metal1_pin", m, net});
       if (pin->use == "signal" && std::none_of(extra.begin(), extra.end(), [&](const Rect& r) { return r.net == net; }))
         throw Error("pin " + net + " has no piece of metal that a block router can land on");
     }

@@ -78,9 +78,7 @@ std::string write_lef(const Shapes& shapes, const Rules& rules, const std::strin
   auto in_port = [&](const Rect& r) {
     auto it = ports.find(r.net);
     if (it == ports.end() || r.layer != "Metal1") return false;
-    return std::any_of(it->second.begin(), it->second.end(), [&](const Box& b) {
-      return b.x0 <= r.box.x0 && r.box.x1 <= b.x1 && b.y0 <= r.box.y0 && r.box.y1 <= b.y1;
-    });
+    return std::any_of(it->second.begin(), it->second.end(), [&](const Box& b) { return r.box.within(b); });
   };
   std::vector<Box> obs1, obs2;
   for (const auto& r : shapes.rects) {

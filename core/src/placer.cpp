@@ -74,17 +74,6 @@ struct Unit {
 // Fewest diffusion breaks still needed to lay the fingers outside used, when the row so far ends on net end.
 // Every connected part of the remaining graph needs max(1, odd / 2) chains (Euler), and the chain that is
 // open counts as a pendant edge on its end net.
-int count_breaks(const RowProblem& p, std::uint64_t used, int end);
-
-int future_breaks(const RowProblem& p, std::uint64_t used, int end) {
-  auto key = std::make_pair(used, end);
-  auto it = p.breaks_memo.find(key);
-  if (it != p.breaks_memo.end()) return it->second;
-  int breaks = count_breaks(p, used, end);
-  p.breaks_memo.emplace(key, breaks);
-  return breaks;
-}
-
 int count_breaks(const RowProblem& p, std::uint64_t used, int end) {
   const int n = p.nets + 1;
   int parent[130], odd[130];
@@ -115,6 +104,15 @@ int count_breaks(const RowProblem& p, std::uint64_t used, int end) {
   return std::max(0, chains - 1);
 }
 
+int future_breaks(const RowProblem& p, std::uint64_t used, int end) {
+  auto key = std::make_pair(used, end);
+  auto it = p.breaks_memo.find(key);
+  if (it != p.breaks_memo.end()) return it->second;
+  int breaks = count_breaks(p, used, end);
+  p.breaks_memo.emplace(key, breaks);
+  return breaks;
+}
+
 // Gate columns of a laid row, with their nets and lengths
 struct Gate {
   int column, net;
@@ -124,7 +122,6 @@ struct Gate {
 struct Laid {
   std::vector<Gate> gates;
   int length = 0;   // columns
-  int breaks = 0;
 };
 
 Laid lay(const RowProblem& p, const std::vector<Unit>& units, const Grid& grid) {
@@ -135,10 +132,7 @@ Laid lay(const RowProblem& p, const std::vector<Unit>& units, const Grid& grid) 
     int from = units[k].flip ? p.right[f] : p.left[f];
     int to = units[k].flip ? p.left[f] : p.right[f];
     int start = end;
-    if (k > 0 && from != end_net) {
-      start = end + grid.break_columns;
-      ++out.breaks;
-    }
+    if (k > 0 && from != end_net) start = end + grid.break_columns;
     out.gates.push_back({start + p.gate_columns[f], p.gate[f], p.fingers[f].l});
     end = start + 2 * p.gate_columns[f];
     end_net = to;

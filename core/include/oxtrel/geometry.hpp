@@ -22,6 +22,7 @@ struct Box {
   bool overlaps(const Box& o) const { return x0 < o.x1 && o.x0 < x1 && y0 < o.y1 && o.y0 < y1; }
   bool touches(const Box& o) const { return x0 <= o.x1 && o.x0 <= x1 && y0 <= o.y1 && o.y0 <= y1; }
   bool contains(Coord x, Coord y) const { return x0 <= x && x <= x1 && y0 <= y && y <= y1; }
+  bool within(const Box& o) const { return o.x0 <= x0 && x1 <= o.x1 && o.y0 <= y0 && y1 <= o.y1; }
   Box grown(Coord d) const { return {x0 - d, y0 - d, x1 + d, y1 + d}; }
   bool operator==(const Box& o) const { return x0 == o.x0 && y0 == o.y0 && x1 == o.x1 && y1 == o.y1; }
 };

@@ -481,7 +481,7 @@ RouteResult Router::run() {
   for (int v = 0; v < grid_.columns * grid_.tracks; ++v)
     if (std::find(access_y.begin(), access_y.end(), grid_.y[grid_.track(v)]) != access_y.end()) access_[size_t(v)] = 1;
 
-  // Keep other nets' Metal2 off the access points of each pin's own shapes
+  // Mark where other nets' Metal2 would crowd the access points of each pin's own shapes
   m2_blocked_.assign(size_t(nets), std::vector<char>(size_t(n), 0));
   pin_guarded_.assign(size_t(nets), 0);
   std::vector<NetRoute> fixed_only(static_cast<size_t>(nets));

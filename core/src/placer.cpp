@@ -378,7 +378,7 @@ std::vector<Outcome> LongSearch::run() {
     }
   }
 
-  // Finished orderings; a block still unplaced goes after the row
+  // Finished orderings with the block down; it was last offered at the row's end
   std::vector<Outcome> out;
   const auto& last = layers_[size_t(n)];
   for (int si = 0; si < int(last.size()); ++si) {
@@ -682,14 +682,8 @@ std::vector<Placement> place_all(const CellSpec& spec, const Rules& rules) {
     blocks = guided;
   }
 
-  struct Ranked {
-    Placement placement;
-    int width, aligned;
-    long wiring;
-    size_t order;
-  };
-  std::vector<Ranked> ranked;
-  std::map<std::string, bool> seen;
+  std::vector<Placement> ranked;
+  std::set<std::string> seen;
   auto keep = [&](const std::vector<Unit>& order, int length, int overhang, int block_column, int width, int aligned,
                   size_t b) {
     Row long_row = build_row(longer, order, grid, overhang, width);
@@ -703,10 +697,7 @@ std::vector<Placement> place_all(const CellSpec& spec, const Rules& rules) {
     pl.pmos.columns.resize(size_t(pl.columns));
     if (!gates_apart(pl, grid, pl.aligned) || pl.aligned < aligned) return;
     pl.wiring = wiring_of(pl);
-    std::string key = signature(pl);
-    if (seen.count(key)) return;
-    seen[key] = true;
-    ranked.push_back({pl, pl.columns, aligned, pl.wiring, ranked.size()});
+    if (seen.insert(signature(pl)).second) ranked.push_back(pl);
   };
 
   for (size_t b = 0; b < blocks.size(); ++b) {
@@ -760,14 +751,14 @@ std::vector<Placement> place_all(const CellSpec& spec, const Rules& rules) {
     }
   }
   if (ranked.empty()) throw Error("cell " + spec.name + " has no placement without crowded gates");
-  std::stable_sort(ranked.begin(), ranked.end(), [](const Ranked& a, const Ranked& b) {
-    return std::tie(a.width, b.aligned, a.wiring, a.order) < std::tie(b.width, a.aligned, b.wiring, b.order);
+  std::stable_sort(ranked.begin(), ranked.end(), [](const Placement& a, const Placement& b) {
+    return std::tie(a.columns, b.aligned, a.wiring) < std::tie(b.columns, a.aligned, b.wiring);
   });
 
   // Contact every diffusion whose net reaches anything but its own strip
   std::vector<Placement> out;
   for (size_t k = 0; k < ranked.size() && out.size() < choices; ++k) {
-    Placement pl = ranked[k].placement;
+    Placement pl = ranked[k];
     (p_short ? pl.nmos : pl.pmos).exact = long_exact;
     (p_short ? pl.pmos : pl.nmos).exact = complete && int(shorter.fingers.size()) <= limit;
     std::map<std::string, int> uses;

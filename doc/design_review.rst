@@ -86,7 +86,7 @@ A row is closed only when its covering test or run exists and passes in CI. Unti
      - low
      - Exact search up to 14 devices a row and a deterministic heuristic above.
      - The placer tests in ``core/tests`` (14 fingers searched exactly, 15 by the heuristic). ``make bench``, which reports instruction counts under callgrind.
-     - Open in part. The search bound is covered, now on the longer row of the joint search (row C4). ``make bench`` counts the CPAL buffer probe at ``n5_w`` = 4.0 and the AO21 probe at 1.0 as well. In the change that closed C4 they took 184 and 557 million instructions, most of it in routing (callgrind), while the plan allows a PCell 50 ms. The count on CPAL_AO21 itself, at the widths the plan names, stays on the pending list until that cell exists (step 10).
+     - Open in part. The search bound is covered, now on the longer row of the joint search (row C4). ``make bench`` counts the CPAL buffer probe at ``n5_w`` = 4.0 and the AO21 probe at 1.0 as well. In ``make bench`` on the last commit of the change that closed C4 they took 172 and 526 million instructions, most of it in routing (callgrind), while the plan allows a PCell 50 ms. The count on CPAL_AO21 itself, at the widths the plan names, stays on the pending list until that cell exists (step 10).
    * - R6-1
      - Stage 2 passing a 1 must lift X to at least VDD + VTN, which is 3.3 + 1.10 = 4.40 V at typ and 3.0 + 1.11 = 4.11 V at slow. While PHI2 still holds after A has returned to 0, N1 and N2 have 0 V on their gates and X on their drains, so their VGD is at least that level (about 4.7 V in the schematic trial) against the 3.6 V of the stress row. VGD does not depend on L, so a variant at L = 0.6 is stressed the same and a longer L cannot cure it (Oxtrel architecture, sections 3 and 7.4). Probe figures: see the note below the table.
      - high

@@ -87,6 +87,7 @@ struct Builder {
   }
 
   void logic_cell(const Placement& pl);
+  void one_row_devices(const Placement& pl, std::vector<Rect>& fixed);
   void extend_straps(std::vector<Rect>& fixed);
   void clock_strap(const Placement& pl, std::vector<Rect>& fixed);
   std::vector<Box> strap_landings() const;
@@ -94,7 +95,7 @@ struct Builder {
 };
 
 void Builder::logic_cell(const Placement& pl) {
-  Coord pitch = rules.length("metal2_pitch"), offset = rules.length("metal2_offset");
+  Coord pitch = rules.length("metal2_pitch");
   Coord width = pitch * pl.columns;
   if (width > rules.length("cell_width_max")) throw Error("cell " + spec.name + " is wider than the template allows");
   template_shapes(width);
@@ -103,12 +104,9 @@ void Builder::logic_cell(const Placement& pl) {
 
   Coord h = rules.length("height");
   auto nband = rules.range("nmos_band"), pband = rules.range("pmos_band");
-  Coord ca = rules.rule("Cnt.a"), cc = rules.rule("Cnt.c"), m1c1 = rules.rule("M1.c1");
-  Coord edge = ca / 2 + cc;
+  Coord ca = rules.rule("Cnt.a");
   Coord gy = rules.length("gate_contact_y");
   Coord pad = ca / 2 + rules.rule("Cnt.d");
-  Coord gat_c = rules.rule("Gat.c");
-  auto x_of = [&](int c) { return offset + pitch * c; };
 
   // Gate contacts stay clear of both bands
   if (gy - ca / 2 - nband.second < rules.rule("Cnt.e") || pband.first - gy - ca / 2 < rules.rule("Cnt.e") ||
@@ -121,6 +119,65 @@ void Builder::logic_cell(const Placement& pl) {
     if (r.layer == "Metal1") fixed.push_back(r);
   out.rects.erase(std::remove_if(out.rects.begin(), out.rects.end(), [](const Rect& r) { return r.layer == "Metal1"; }),
                   out.rects.end());
+
+  if (pl.tiered) {
+    for (auto& r : tier_devices(pl, spec, rules)) {
+      if (r.layer == "Metal1") fixed.push_back(r);
+      else out.rects.push_back({r.layer, r.box, r.layer == "Cont" || r.layer == "GatPoly" ? "" : r.net});
+    }
+  } else {
+    one_row_devices(pl, fixed);
+  }
+
+  clock_strap(pl, fixed);
+  extend_straps(fixed);
+
+  // Route every net that has metal
+  RouteProblem problem;
+  problem.width = width;
+  problem.height = h;
+  problem.fixed = fixed;
+  problem.landings = strap_landings();
+  std::set<std::string> seen;
+  for (const auto& pin : spec.pins)
+    if (pin.use == "signal") problem.pin_nets.insert(pin.name);
+  for (const auto& f : fixed)
+    if (!seen.count(f.net)) {
+      seen.insert(f.net);
+      problem.nets.push_back(f.net);
+    }
+  for (const auto& pin : spec.pins)
+    if (pin.use != "power" && pin.use != "ground" && !seen.count(pin.name))
+      throw Error("pin " + pin.name + " reaches no device");
+
+  // Route the widest nets first, so that short ones fill in around them
+  std::map<std::string, std::pair<Coord, Coord>> span;
+  for (const auto& f : fixed) {
+    auto it = span.find(f.net);
+    if (it == span.end()) span[f.net] = {f.box.x0, f.box.x1};
+    else it->second = {std::min(it->second.first, f.box.x0), std::max(it->second.second, f.box.x1)};
+  }
+  std::stable_sort(problem.nets.begin(), problem.nets.end(), [&](const std::string& a, const std::string& b) {
+    return span[a].second - span[a].first > span[b].second - span[b].first;
+  });
+  RouteResult routed = route(problem, rules);
+
+  for (const auto& f : fixed) out.rects.push_back(f);
+  for (const auto& r : routed.rects) out.rects.push_back(r);
+  fix_area_and_notches(out.rects, width, rules);
+}
+
+// Devices of a placement in one nMOS row
+void Builder::one_row_devices(const Placement& pl, std::vector<Rect>& fixed) {
+  Coord pitch = rules.length("metal2_pitch"), offset = rules.length("metal2_offset");
+  Coord h = rules.length("height");
+  auto nband = rules.range("nmos_band"), pband = rules.range("pmos_band");
+  Coord ca = rules.rule("Cnt.a"), cc = rules.rule("Cnt.c"), m1c1 = rules.rule("M1.c1");
+  Coord edge = ca / 2 + cc;
+  Coord gy = rules.length("gate_contact_y");
+  Coord pad = ca / 2 + rules.rule("Cnt.d");
+  Coord gat_c = rules.rule("Gat.c");
+  auto x_of = [&](int c) { return offset + pitch * c; };
 
   for (const Row* row : {&pl.nmos, &pl.pmos}) {
     bool p = row->pmos;
@@ -197,42 +254,6 @@ void Builder::logic_cell(const Placement& pl) {
                                 gy + ca / 2 + m1c1}, net});
   }
 
-  clock_strap(pl, fixed);
-  extend_straps(fixed);
-
-  // Route every net that has metal
-  RouteProblem problem;
-  problem.width = width;
-  problem.height = h;
-  problem.fixed = fixed;
-  problem.landings = strap_landings();
-  std::set<std::string> seen;
-  for (const auto& pin : spec.pins)
-    if (pin.use == "signal") problem.pin_nets.insert(pin.name);
-  for (const auto& f : fixed)
-    if (!seen.count(f.net)) {
-      seen.insert(f.net);
-      problem.nets.push_back(f.net);
-    }
-  for (const auto& pin : spec.pins)
-    if (pin.use != "power" && pin.use != "ground" && !seen.count(pin.name))
-      throw Error("pin " + pin.name + " reaches no device");
-
-  // Route the widest nets first, so that short ones fill in around them
-  std::map<std::string, std::pair<Coord, Coord>> span;
-  for (const auto& f : fixed) {
-    auto it = span.find(f.net);
-    if (it == span.end()) span[f.net] = {f.box.x0, f.box.x1};
-    else it->second = {std::min(it->second.first, f.box.x0), std::max(it->second.second, f.box.x1)};
-  }
-  std::stable_sort(problem.nets.begin(), problem.nets.end(), [&](const std::string& a, const std::string& b) {
-    return span[a].second - span[a].first > span[b].second - span[b].first;
-  });
-  RouteResult routed = route(problem, rules);
-
-  for (const auto& f : fixed) out.rects.push_back(f);
-  for (const auto& r : routed.rects) out.rects.push_back(r);
-  fix_area_and_notches(out.rects, width, rules);
 }
 
 // Vertical Metal1 strap of the clock pin on one of its diffusion columns, joined to the contacts there
@@ -253,7 +274,8 @@ void Builder::clock_strap(const Placement& pl, std::vector<Rect>& fixed) {
   std::vector<std::pair<int, int>> columns;
   for (int c = 0; c < pl.columns; ++c) {
     int rows = 0;
-    for (const Row* row : {&pl.nmos, &pl.pmos}) {
+    for (const Row* row : {&pl.nmos, &pl.upper, &pl.pmos}) {
+      if (row->columns.empty()) continue;
       const Column& col = row->columns[size_t(c)];
       rows += col.kind == ColumnKind::Diffusion && col.contacted && col.net == clock->name;
     }

@@ -64,6 +64,7 @@ class Router {
   std::vector<char> pin_guarded_;                       // per net: a pin whose access points are held outright
   std::vector<double> history_;
   std::vector<int> occupancy_;
+  std::vector<int> shadowed_;                           // nets whose via pads claim the node
   Coord hw1_ = 0, hw2_ = 0;
   int m2_step_ = 2;
 
@@ -98,10 +99,13 @@ class Router {
                           double present) const;
   struct NetRoute {
     std::vector<int> nodes;
+    std::vector<int> shadows;
     std::vector<std::pair<int, int>> edges;
   };
   NetRoute route_net(int net, double present);
   bool has_access(int net, const NetRoute& route) const;
+  std::vector<int> shadow(int m2) const;
+  int shadow_use(int m2) const;
   bool keep_access_clear(const std::vector<NetRoute>& routes, bool routed);
 };
 
@@ -246,7 +250,10 @@ std::vector<int> Router::search(int net, const std::vector<int>& from, const std
       if (grid_.layer(v) == M2 && m2_blocked_[size_t(net)][size_t(v)] == 2) continue;
       if (grid_.layer(u) != grid_.layer(v) && (!via_ok_[size_t(net)][size_t(u)] || !via_ok_[size_t(net)][size_t(v)])) continue;
       int d = direction(u, v);
-      double congestion = (1.0 + history_[size_t(v)]) * (1.0 + present * occupancy_[size_t(v)]);
+      int used = occupancy_[size_t(v)];
+      if (grid_.layer(v) == M2) used += shadowed_[size_t(v)];
+      if (d == 2) used += shadow_use(grid_.layer(v) == M2 ? v : u);
+      double congestion = (1.0 + history_[size_t(v)]) * (1.0 + present * used);
       double c = cost[size_t(state)] + step_cost(u, v) * congestion + (d != 2 && entered != 2 && d != entered ? bend : 0.0);
       if (grid_.layer(v) == M2 && m2_blocked_[size_t(net)][size_t(v)] == 1) c += crowding;
       int next = v * 3 + d;
@@ -342,7 +349,31 @@ Router::NetRoute Router::route_net(int net, double present) {
   }
   std::sort(out.nodes.begin(), out.nodes.end());
   out.nodes.erase(std::unique(out.nodes.begin(), out.nodes.end()), out.nodes.end());
+
+  // A via's Metal2 pad claims the tracks beside it from other nets
+  for (const auto& [a, b] : out.edges)
+    if (grid_.layer(a) != grid_.layer(b))
+      for (int m : shadow(grid_.layer(a) == M2 ? a : b))
+        if (!std::binary_search(out.nodes.begin(), out.nodes.end(), m)) out.shadows.push_back(m);
+  std::sort(out.shadows.begin(), out.shadows.end());
+  out.shadows.erase(std::unique(out.shadows.begin(), out.shadows.end()), out.shadows.end());
   return out;
+}
+
+// Metal2 nodes on the tracks beside a via, where the via's pad leaves too little space for another wire
+std::vector<int> Router::shadow(int m2) const {
+  std::vector<int> out;
+  int j = grid_.track(m2), i = grid_.column(m2);
+  for (int k : {j - 1, j + 1})
+    if (k >= 0 && k < grid_.tracks && too_close(via_box(m2), wire_box(grid_.id(M2, k, i)), m2_space_))
+      out.push_back(grid_.id(M2, k, i));
+  return out;
+}
+
+int Router::shadow_use(int m2) const {
+  int used = 0;
+  for (int m : shadow(m2)) used += occupancy_[size_t(m)];
+  return used;
 }
 
 // Marks where other nets' Metal2 would crowd a pin's access points: a cost at first, and a block for a pin
@@ -497,18 +528,21 @@ RouteResult Router::run() {
   for (int round = 1;; ++round) {
     history_.assign(size_t(n), 0.0);
     occupancy_.assign(size_t(n), 0);
+    shadowed_.assign(size_t(n), 0);
     routes.assign(size_t(nets), NetRoute{});
     double present = rules_.generator_real("router_present_factor");
     bool clean = false;
     for (int it = 1; it <= limit && !clean; ++it) {
       for (int net : order) {
         for (int v : routes[size_t(net)].nodes) --occupancy_[size_t(v)];
+        for (int v : routes[size_t(net)].shadows) --shadowed_[size_t(v)];
         routes[size_t(net)] = route_net(net, present);
         for (int v : routes[size_t(net)].nodes) ++occupancy_[size_t(v)];
+        for (int v : routes[size_t(net)].shadows) ++shadowed_[size_t(v)];
       }
       clean = true;
       for (int v = 0; v < n; ++v)
-        if (occupancy_[size_t(v)] > 1) {
+        if (occupancy_[size_t(v)] > 1 || (occupancy_[size_t(v)] > 0 && shadowed_[size_t(v)] > 0)) {
           clean = false;
           history_[size_t(v)] += rules_.generator_real("router_history_factor");
         }
@@ -520,7 +554,7 @@ RouteResult Router::run() {
       out << "nets cannot be routed without overlap:";
       for (int net : order)
         for (int v : routes[size_t(net)].nodes)
-          if (occupancy_[size_t(v)] > 1) { out << " " << net_name_[size_t(net)]; break; }
+          if (occupancy_[size_t(v)] > 1 || shadowed_[size_t(v)] > 0) { out << " " << net_name_[size_t(net)]; break; }
       throw Error(out.str());
     }
     if (keep_access_clear(routes, true)) break;

@@ -20,12 +20,24 @@ struct Finger {
 
 enum class ColumnKind { Empty, Diffusion, Gate };
 
+// Where a gate column's poly takes its contact in a cell with two tiers
+enum class GateContact {
+  Gap,     // in the gap between the bands
+  Above,   // just above the device's Activ, between the tiers
+  Below,   // just below the device's Activ, between the tiers
+  Band,    // in the pMOS band below a narrow pMOS device
+  Rail,    // under the far rail, with the poly across the other band
+  Shared,  // through a poly stripe shared with the gate below or above
+};
+
 struct Column {
   ColumnKind kind = ColumnKind::Empty;
   std::string net;   // diffusion net or gate net
   int finger = -1;   // gate columns: index into Row::fingers
   Coord w = 0;       // width of the diffusion at this column
   bool contacted = false;
+  Coord y0 = 0;      // bottom of the Activ, in the upper tier
+  GateContact contact = GateContact::Gap;
 };
 
 struct Row {
@@ -38,6 +50,8 @@ struct Row {
 
 struct Placement {
   Row nmos, pmos;
+  Row upper;                     // upper tier of the nMOS band; nmos is then the lower tier
+  bool tiered = false;
   int columns = 0;
   int aligned = 0;               // gate columns shared by both rows
   long wiring = 0;               // sum over nets of the columns each one spans
@@ -53,5 +67,11 @@ Row order_row(std::vector<Finger> fingers, bool pmos, const Rules& rules);
 std::vector<Placement> place_all(const CellSpec& spec, const Rules& rules);
 
 Placement place(const CellSpec& spec, const Rules& rules);
+
+// Placements with the narrow nMOS in two tiers, best first; empty when no two chains can share a column
+std::vector<Placement> place_tiered(const CellSpec& spec, const Rules& rules);
+
+// Activ, poly, contacts and their Metal1 of a placement in two tiers; throws when two of them crowd each other
+std::vector<Rect> tier_devices(const Placement& pl, const CellSpec& spec, const Rules& rules);
 
 }  // namespace oxtrel

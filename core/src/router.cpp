@@ -3,11 +3,9 @@
 
 #include <algorithm>
 #include <cmath>
-#include <functional>
 #include <limits>
 #include <map>
 #include <numeric>
-#include <queue>
 #include <sstream>
 
 namespace oxtrel {
@@ -43,6 +41,60 @@ struct UnionFind {
   void join(int a, int b) { parent[find(a)] = find(b); }
 };
 
+// Open list of a search: a binary min-heap on (estimate, state). The order on these pairs is total and equal
+// pairs are alike, so any min-heap gives them out in the same order as a std::priority_queue.
+class OpenList {
+ public:
+  using Item = std::pair<double, int>;
+  bool empty() const { return items_.empty(); }
+  void clear() { items_.clear(); }
+  void push(const Item& item) {
+    size_t hole = items_.size();
+    items_.push_back(item);
+    while (hole > 0) {
+      size_t up = (hole - 1) / 2;
+      if (!(item < items_[up])) break;
+      items_[hole] = items_[up];
+      hole = up;
+    }
+    items_[hole] = item;
+  }
+  // Takes out the least item: the hole left at the top sinks along the lesser children to a leaf, then the
+  // last item rises from there
+  Item pop() {
+    Item top = items_.front();
+    Item last = items_.back();
+    items_.pop_back();
+    const size_t n = items_.size();
+    if (n == 0) return top;
+    size_t hole = 0, child = 2;
+    for (; child < n; child = 2 * hole + 2) {
+      if (items_[child - 1] < items_[child]) --child;
+      items_[hole] = items_[child];
+      hole = child;
+    }
+    if (child == n) {
+      items_[hole] = items_[child - 1];
+      hole = child - 1;
+    }
+    while (hole > 0) {
+      size_t up = (hole - 1) / 2;
+      if (!(last < items_[up])) break;
+      items_[hole] = items_[up];
+      hole = up;
+    }
+    items_[hole] = last;
+    return top;
+  }
+
+ private:
+  std::vector<Item> items_;
+};
+
+// Which nets may use a box: every net, none, or only the net of the shapes it comes close to
+constexpr int every_net = -1, no_net = -2;
+bool allows(int verdict, int net) { return verdict == every_net || verdict == net; }
+
 class Router {
  public:
   Router(const RouteProblem& p, const Rules& r) : problem_(p), rules_(r) {}
@@ -69,7 +121,7 @@ class Router {
 
   // Rule values and costs read once, since the searches use them in their inner loops
   Coord m1_space_ = 0, m2_space_ = 0, pitch_ = 0;
-  double via_step_ = 0, m2_factor_ = 1;
+  double via_step_ = 0, m2_factor_ = 1, bend_ = 0, crowding_ = 0;
   struct Fixed {
     int layer, net;
     Box box;
@@ -79,23 +131,63 @@ class Router {
   Box pad1_, pad2_;  // Via1 pads about the origin
   std::pair<Coord, Coord> keepout_;
 
+  // Fixed shapes by layer and column bucket: a shape sits in every bucket that its box, grown by its space, reaches
+  struct Bucketed {
+    int shape, first;  // index into fixed_, first bucket of the shape
+  };
+  std::vector<std::vector<Bucketed>> buckets_[2];
+
+  // Node layers and places, read once so that the searches need no division
+  std::vector<int> node_layer_;
+  std::vector<Coord> node_x_, node_y_;
+  // Up to five neighbours of a node: along the row, along the column and through a via
+  struct Link {
+    int node, direction;  // direction 0 along a row, 1 along a column, 2 by a via
+    double length;        // step cost before congestion
+  };
+  struct Around {
+    Link link[5];
+    int count = 0;
+  };
+  std::vector<Around> around_;  // per node, in the order: along the row left and right, along the column, via
+  std::vector<std::vector<unsigned char>> link_ok_;  // per net and node: bit k set when link k is an allowed edge
+
+  // Per pin net: the Metal1 access points in node order, with the access points beside each that its edges reach,
+  // in the order they are tried (same column first)
+  struct PinCandidate {
+    int node;
+    std::vector<int> partners;
+  };
+  std::vector<std::vector<PinCandidate>> pin_candidates_;
+  std::vector<char> pin_net_;       // per net: the net is a pin
+  std::vector<char> group_access_;  // per net: a fixed group already holds two neighbouring access points
+
+  // Search buffers, kept between searches and cleared by what each search touched
+  std::vector<double> cost_, estimate_;
+  std::vector<int> parent_, touched_states_, estimated_nodes_;
+  std::vector<Coord> target_x_, target_y_;
+  std::vector<char> target_;
+  OpenList open_;
+  // Route buffers
+  std::vector<char> in_tree_;
+  std::vector<int> tree_, targets_, partner_;
+
   void build_grid();
+  void build_links();
+  void build_buckets();
+  int bucket(Coord x) const;
   Box wire_box(int v) const;
   Box via_box(int v) const;
   Box edge_box(int u, int v) const;
-  bool box_ok(int net, const Box& box, int layer, bool connects) const;
-  bool edge_allowed(int net, int u, int v) const;
-  // Up to five neighbours of a node: along the row, along the column and through a via
-  struct Around {
-    int node[5];
-    int count = 0;
-    const int* begin() const { return node; }
-    const int* end() const { return node + count; }
-  };
-  Around neighbours(int v) const;
-  double step_cost(int u, int v) const;
-  std::vector<int> search(int net, const std::vector<int>& from, const std::vector<char>& target,
-                          double present) const;
+  int verdict(const Box& box, int layer, bool connects) const;
+  void build_tables();
+  // Manhattan distance to the nearest target, once per node and search
+  double heuristic(int v) {
+    double best = estimate_[size_t(v)];
+    return best >= 0 ? best : nearest_target(v);
+  }
+  double nearest_target(int v);
+  std::vector<int> search(int net, const std::vector<int>& from, const std::vector<int>& targets, double present);
   struct NetRoute {
     std::vector<int> nodes;
     std::vector<std::pair<int, int>> edges;
@@ -121,9 +213,54 @@ void Router::build_grid() {
   pitch_ = rules_.length("metal2_pitch");
   via_step_ = rules_.generator_real("via_cost") * double(tpitch);
   m2_factor_ = rules_.generator_real("metal2_cost");
+  bend_ = rules_.generator_real("bend_cost") * double(rules_.length("metal1_pitch"));
+  crowding_ = rules_.generator_real("access_cost") * double(rules_.length("metal1_pitch"));
   pad1_ = via_pad("Metal1", 0, 0, rules_);
   pad2_ = via_pad("Metal2", 0, 0, rules_);
   keepout_ = phase_keepout(rules_);
+}
+
+// Places and neighbours of every node, in the order the searches take them
+void Router::build_links() {
+  const int n = grid_.size();
+  node_layer_.resize(size_t(n));
+  node_x_.resize(size_t(n));
+  node_y_.resize(size_t(n));
+  around_.assign(size_t(n), Around{});
+  for (int u = 0; u < n; ++u) {
+    int L = grid_.layer(u), j = grid_.track(u), i = grid_.column(u);
+    node_layer_[size_t(u)] = L;
+    node_x_[size_t(u)] = grid_.x[size_t(i)];
+    node_y_[size_t(u)] = grid_.y[size_t(j)];
+
+    // Step costs before congestion: a pitch along the row, the track distance along the column, both dearer on
+    // Metal2, and the via cost
+    Around& out = around_[size_t(u)];
+    const double factor = L == M2 ? m2_factor_ : 1.0;
+    auto add = [&](int v, int direction, double length) { out.link[out.count++] = {v, direction, length}; };
+    int step = L == M1 ? 1 : m2_step_;
+    if (i > 0) add(grid_.id(L, j, i - 1), 0, double(pitch_) * factor);
+    if (i + 1 < grid_.columns) add(grid_.id(L, j, i + 1), 0, double(pitch_) * factor);
+    if (j >= step) add(grid_.id(L, j - step, i), 1, double(std::llabs(grid_.y[size_t(j)] - grid_.y[size_t(j - step)])) * factor);
+    if (j + step < grid_.tracks)
+      add(grid_.id(L, j + step, i), 1, double(std::llabs(grid_.y[size_t(j)] - grid_.y[size_t(j + step)])) * factor);
+    add(grid_.id(1 - L, j, i), 2, via_step_);
+  }
+}
+
+int Router::bucket(Coord x) const {
+  Coord last = std::max(grid_.columns - 1, 0);
+  if (x <= 0) return 0;
+  return int(std::min<Coord>(x / pitch_, last));
+}
+
+void Router::build_buckets() {
+  for (auto& layer : buckets_) layer.assign(size_t(std::max(grid_.columns, 1)), {});
+  for (size_t k = 0; k < fixed_.size(); ++k) {
+    const Fixed& f = fixed_[k];
+    int first = bucket(f.box.x0 - f.space), last = bucket(f.box.x1 + f.space);
+    for (int b = first; b <= last; ++b) buckets_[f.layer][size_t(b)].push_back({int(k), first});
+  }
 }
 
 Box Router::wire_box(int v) const {
@@ -144,165 +281,227 @@ Box Router::edge_box(int u, int v) const {
 }
 
 // A box is usable by a net when it keeps its space to every other net's shape, and
-// either joins or keeps its space to the net's own shapes (no notch)
-bool Router::box_ok(int net, const Box& box, int layer, bool connects) const {
+// either joins or keeps its space to the net's own shapes (no notch). Answers for all nets at once.
+int Router::verdict(const Box& box, int layer, bool connects) const {
   Coord margin = (layer == M1 ? m1_space_ : m2_space_) / 2;
-  if (box.x0 < margin || box.x1 > problem_.width - margin) return false;
-  if (layer == M2 && box.y1 > keepout_.first && box.y0 < keepout_.second) return false;
+  if (box.x0 < margin || box.x1 > problem_.width - margin) return no_net;
+  if (layer == M2 && box.y1 > keepout_.first && box.y0 < keepout_.second) return no_net;
   if (layer == M1)
     for (const auto& pad : problem_.landings)
-      if (too_close(box, pad, m1_space_)) return false;
-  for (const auto& f : fixed_) {
-    if (f.layer != layer) continue;
-    bool same = f.net == net;
-    if (same && box.overlaps(f.box)) continue;
-    if (same && connects && box.touches(f.box)) continue;
+      if (too_close(box, pad, m1_space_)) return no_net;
+  int allowed = every_net;
+  const auto& buckets = buckets_[layer];
+  int first = bucket(box.x0), last = bucket(box.x1);
+  for (int b = first; b <= last; ++b)
+    for (const Bucketed& entry : buckets[size_t(b)]) {
+      // Each shape once: in the first bucket that both reach
+      if (b != std::max(first, entry.first)) continue;
+      const Fixed& f = fixed_[size_t(entry.shape)];
+      if (!too_close(box, f.box, f.space)) continue;
 
-    // A gap straight across to the net's own shape can be bridged afterwards, a corner gap cannot
-    bool facing = (box.x0 < f.box.x1 && f.box.x0 < box.x1) || (box.y0 < f.box.y1 && f.box.y0 < box.y1);
-    if (same && facing) continue;
-    if (too_close(box, f.box, f.space)) return false;
-  }
-  return true;
-}
-
-Router::Around Router::neighbours(int v) const {
-  Around out;
-  int L = grid_.layer(v), j = grid_.track(v), i = grid_.column(v);
-  int step = L == M1 ? 1 : m2_step_;
-  if (i > 0) out.node[out.count++] = grid_.id(L, j, i - 1);
-  if (i + 1 < grid_.columns) out.node[out.count++] = grid_.id(L, j, i + 1);
-  if (j >= step) out.node[out.count++] = grid_.id(L, j - step, i);
-  if (j + step < grid_.tracks) out.node[out.count++] = grid_.id(L, j + step, i);
-  out.node[out.count++] = grid_.id(1 - L, j, i);
-  return out;
-}
-
-bool Router::edge_allowed(int net, int u, int v) const {
-  int a = std::min(u, v), b = std::max(u, v);
-  int kind;
-  if (grid_.layer(a) != grid_.layer(b)) kind = 2;
-  else if (grid_.track(a) == grid_.track(b)) kind = 0;
-  else kind = 1;
-  return edge_ok_[kind][size_t(net)][size_t(a)] != 0;
-}
-
-double Router::step_cost(int u, int v) const {
-  if (grid_.layer(u) != grid_.layer(v)) return via_step_;
-  Coord length = grid_.column(u) == grid_.column(v) ? std::llabs(grid_.y[grid_.track(u)] - grid_.y[grid_.track(v)]) : pitch_;
-  return double(length) * (grid_.layer(u) == M2 ? m2_factor_ : 1.0);
-}
-
-std::vector<int> Router::search(int net, const std::vector<int>& from, const std::vector<char>& target,
-                                double present) const {
-  const int n = grid_.size();
-  std::vector<int> targets;
-  for (int v = 0; v < n; ++v)
-    if (target[size_t(v)]) targets.push_back(v);
-  if (targets.empty()) return {};
-  std::vector<double> estimate(size_t(n), -1.0);
-  auto heuristic = [&](int v) {
-    double& best = estimate[size_t(v)];
-    if (best >= 0) return best;
-    best = std::numeric_limits<double>::infinity();
-    for (int t : targets) {
-      double d = double(std::llabs(grid_.x[grid_.column(v)] - grid_.x[grid_.column(t)]) +
-                        std::llabs(grid_.y[grid_.track(v)] - grid_.y[grid_.track(t)]));
-      best = std::min(best, d);
+      // The shape's own net may still come close: overlapping, touching where the box connects, or across a
+      // straight gap that can be bridged afterwards (a corner gap cannot)
+      bool facing = (box.x0 < f.box.x1 && f.box.x0 < box.x1) || (box.y0 < f.box.y1 && f.box.y0 < box.y1);
+      bool own = box.overlaps(f.box) || (connects && box.touches(f.box)) || facing;
+      if (!own) return no_net;
+      if (allowed == every_net) allowed = f.net;
+      else if (allowed != f.net) return no_net;
     }
-    return best;
+  return allowed;
+}
+
+// Tables that only depend on the fixed shapes: the allowed links, the pin access candidates, and whether a
+// net's fixed shapes already hold two neighbouring access points; then the search and route buffers
+void Router::build_tables() {
+  const int n = grid_.size();
+  const int nets = int(net_name_.size());
+  link_ok_.assign(size_t(nets), std::vector<unsigned char>(size_t(n), 0));
+  for (int net = 0; net < nets; ++net) {
+    const char* via_ok = via_ok_[size_t(net)].data();
+    // Edges are kept by their lower node, in the table of their direction
+    const char* edge_ok[3] = {edge_ok_[0][size_t(net)].data(), edge_ok_[1][size_t(net)].data(),
+                              edge_ok_[2][size_t(net)].data()};
+    unsigned char* masks = link_ok_[size_t(net)].data();
+    for (int u = 0; u < n; ++u) {
+      const Around& around = around_[size_t(u)];
+      unsigned mask = 0;
+      for (int k = 0; k < around.count; ++k) {
+        const Link& link = around.link[k];
+        int v = link.node;
+        if (!edge_ok[link.direction][std::min(u, v)]) continue;
+        if (link.direction == 2 && (!via_ok[u] || !via_ok[v])) continue;
+        mask |= 1u << k;
+      }
+      masks[u] = static_cast<unsigned char>(mask);
+    }
+  }
+
+  pin_net_.assign(size_t(nets), 0);
+  for (const auto& name : problem_.pin_nets) {
+    auto it = net_id_.find(name);
+    if (it != net_id_.end()) pin_net_[size_t(it->second)] = 1;
+  }
+  pin_candidates_.assign(size_t(nets), {});
+  for (int net = 0; net < nets; ++net) {
+    if (!pin_net_[size_t(net)]) continue;
+    for (int v = 0; v < n; ++v) {
+      if (node_layer_[size_t(v)] != M1 || !access_[size_t(v)]) continue;
+      // Prefer a partner in the same column, so that the pin stays on its track: the links along the column
+      // (and the via, which is no partner) first, then those along the row, each in link order
+      const Around& around = around_[size_t(v)];
+      const unsigned mask = link_ok_[size_t(net)][size_t(v)];
+      PinCandidate candidate{v, {}};
+      for (bool same_column : {true, false})
+        for (int k = 0; k < around.count; ++k) {
+          const Link& link = around.link[k];
+          int w = link.node;
+          if ((link.direction != 0) != same_column) continue;
+          if (node_layer_[size_t(w)] == M1 && access_[size_t(w)] && (mask >> k & 1u)) candidate.partners.push_back(w);
+        }
+      if (!candidate.partners.empty()) pin_candidates_[size_t(net)].push_back(std::move(candidate));
+    }
+  }
+
+  group_access_.assign(size_t(nets), 0);
+  std::vector<char> in_group(size_t(n), 0);
+  for (int net = 0; net < nets; ++net)
+    for (const auto& group : groups_[size_t(net)]) {
+      for (int v : group) in_group[size_t(v)] = 1;
+      for (int v : group) {
+        if (!access_[size_t(v)]) continue;
+        const Around& around = around_[size_t(v)];
+        for (int k = 0; k < around.count; ++k) {
+          int w = around.link[k].node;
+          if (in_group[size_t(w)] && access_[size_t(w)] && node_layer_[size_t(w)] == M1) group_access_[size_t(net)] = 1;
+        }
+      }
+      for (int v : group) in_group[size_t(v)] = 0;
+    }
+
+  // Search and route buffers
+  cost_.assign(size_t(n) * 4, std::numeric_limits<double>::infinity());
+  parent_.assign(size_t(n) * 4, -1);
+  estimate_.assign(size_t(n), -1.0);
+  target_.assign(size_t(n), 0);
+  in_tree_.assign(size_t(n), 0);
+  partner_.assign(size_t(n), -1);
+}
+
+double Router::nearest_target(int v) {
+  double& best = estimate_[size_t(v)];
+  estimated_nodes_.push_back(v);
+  Coord x = node_x_[size_t(v)], y = node_y_[size_t(v)];
+  Coord nearest = std::numeric_limits<Coord>::max();
+  for (size_t t = 0; t < target_x_.size(); ++t)
+    nearest = std::min<Coord>(nearest, std::llabs(x - target_x_[t]) + std::llabs(y - target_y_[t]));
+  best = double(nearest);
+  return best;
+}
+
+std::vector<int> Router::search(int net, const std::vector<int>& from, const std::vector<int>& targets,
+                                double present) {
+  if (targets.empty()) return {};
+  target_x_.clear();
+  target_y_.clear();
+  for (int t : targets) {
+    target_[size_t(t)] = 1;
+    target_x_.push_back(node_x_[size_t(t)]);
+    target_y_.push_back(node_y_[size_t(t)]);
+  }
+  // Put back what this search changed, so that the next one starts clean
+  auto clear = [&]() {
+    for (int t : targets) target_[size_t(t)] = 0;
+    for (int state : touched_states_) cost_[size_t(state)] = std::numeric_limits<double>::infinity();
+    for (int v : estimated_nodes_) estimate_[size_t(v)] = -1.0;
+    touched_states_.clear();
+    estimated_nodes_.clear();
+    open_.clear();
   };
+  const auto& wire_ok = wire_ok_[size_t(net)];
+  const auto& blocked = m2_blocked_[size_t(net)];
+  const auto& link_ok = link_ok_[size_t(net)];
 
   // States are a node and the direction it was entered in (0 along a row, 1 along a column, 2 by a via), so
-  // that a turn costs extra and wires stay straight instead of stepping diagonally
-  const double bend = rules_.generator_real("bend_cost") * double(rules_.length("metal1_pitch"));
-  const double crowding = rules_.generator_real("access_cost") * double(rules_.length("metal1_pitch"));
-  auto direction = [&](int u, int v) {
-    return grid_.layer(u) != grid_.layer(v) ? 2 : grid_.track(u) == grid_.track(v) ? 0 : 1;
-  };
-  std::vector<double> cost(size_t(n) * 3, std::numeric_limits<double>::infinity());
-  std::vector<int> parent(size_t(n) * 3, -1);
-  using Item = std::pair<double, int>;
-  std::priority_queue<Item, std::vector<Item>, std::greater<Item>> open;
+  // that a turn costs extra and wires stay straight instead of stepping diagonally. A state is numbered
+  // node * 4 + direction, which orders states as node * 3 + direction would, for the ties of the open list.
+  const double turn[3][3] = {{0.0, bend_, 0.0}, {bend_, 0.0, 0.0}, {0.0, 0.0, 0.0}};  // [entered][direction]
   for (int v : from) {
-    cost[size_t(v) * 3 + 2] = 0;
-    open.push({heuristic(v), v * 3 + 2});
+    int state = v * 4 + 2;
+    if (cost_[size_t(state)] == std::numeric_limits<double>::infinity()) touched_states_.push_back(state);
+    cost_[size_t(state)] = 0;
+    parent_[size_t(state)] = -1;
+    open_.push({heuristic(v), state});
   }
-  while (!open.empty()) {
-    auto [f, state] = open.top();
-    open.pop();
-    int u = state / 3, entered = state % 3;
-    if (f - heuristic(u) > cost[size_t(state)] + 1e-6) continue;
-    if (target[size_t(u)]) {
+  while (!open_.empty()) {
+    auto [f, state] = open_.pop();
+    int u = state >> 2, entered = state & 3;
+    if (f - heuristic(u) > cost_[size_t(state)] + 1e-6) continue;
+    if (target_[size_t(u)]) {
       std::vector<int> path;
-      for (int x = state; x != -1; x = parent[size_t(x)]) path.push_back(x / 3);
+      for (int x = state; x != -1; x = parent_[size_t(x)]) path.push_back(x >> 2);
       std::reverse(path.begin(), path.end());
+      clear();
       return path;
     }
-    for (int v : neighbours(u)) {
-      if (!edge_allowed(net, u, v)) continue;
-      bool is_target = target[size_t(v)] != 0;
-      if (!is_target && !wire_ok_[size_t(net)][size_t(v)]) continue;
-      if (grid_.layer(v) == M2 && m2_blocked_[size_t(net)][size_t(v)] == 2) continue;
-      if (grid_.layer(u) != grid_.layer(v) && (!via_ok_[size_t(net)][size_t(u)] || !via_ok_[size_t(net)][size_t(v)])) continue;
-      int d = direction(u, v);
+    const Around& around = around_[size_t(u)];
+    const unsigned mask = link_ok[size_t(u)];
+    const double here = cost_[size_t(state)];
+    for (unsigned bits = mask; bits != 0; bits &= bits - 1) {  // allowed links, lowest first
+      const Link& link = around.link[__builtin_ctz(bits)];
+      int v = link.node;
+      if (!wire_ok[size_t(v)] && !target_[size_t(v)]) continue;
+      // Only Metal2 nodes are ever marked
+      const char mark = blocked[size_t(v)];
+      if (mark == 2) continue;
+      int d = link.direction;
       double congestion = (1.0 + history_[size_t(v)]) * (1.0 + present * occupancy_[size_t(v)]);
-      double c = cost[size_t(state)] + step_cost(u, v) * congestion + (d != 2 && entered != 2 && d != entered ? bend : 0.0);
-      if (grid_.layer(v) == M2 && m2_blocked_[size_t(net)][size_t(v)] == 1) c += crowding;
-      int next = v * 3 + d;
-      if (c + 1e-9 < cost[size_t(next)]) {
-        cost[size_t(next)] = c;
-        parent[size_t(next)] = state;
-        open.push({c + heuristic(v), next});
+      double c = here + link.length * congestion + turn[entered][d];
+      if (mark == 1) c += crowding_;
+      int next = v * 4 + d;
+      if (c + 1e-9 < cost_[size_t(next)]) {
+        if (cost_[size_t(next)] == std::numeric_limits<double>::infinity()) touched_states_.push_back(next);
+        cost_[size_t(next)] = c;
+        parent_[size_t(next)] = state;
+        open_.push({c + heuristic(v), next});
       }
     }
   }
+  clear();
   return {};
 }
 
 bool Router::has_access(int net, const NetRoute& route) const {
-  std::vector<char> in(size_t(grid_.size()), 0);
-  for (int v : route.nodes) in[size_t(v)] = 1;
   for (const auto& [a, b] : route.edges)
-    if (access_[size_t(a)] && access_[size_t(b)] && grid_.layer(a) == M1 && grid_.layer(b) == M1) return true;
-  for (const auto& group : groups_[size_t(net)]) {
-    std::vector<char> g(size_t(grid_.size()), 0);
-    for (int v : group) g[size_t(v)] = 1;
-    for (int v : group) {
-      if (!access_[size_t(v)]) continue;
-      for (int w : neighbours(v))
-        if (g[size_t(w)] && access_[size_t(w)] && grid_.layer(w) == M1) return true;
-    }
-  }
-  return false;
+    if (access_[size_t(a)] && access_[size_t(b)] && node_layer_[size_t(a)] == M1 && node_layer_[size_t(b)] == M1)
+      return true;
+  return group_access_[size_t(net)] != 0;
 }
 
 Router::NetRoute Router::route_net(int net, double present) {
   NetRoute out;
   const auto& groups = groups_[size_t(net)];
-  std::vector<char> in_tree(size_t(grid_.size()), 0);
-  std::vector<int> tree;
+  if (groups.empty()) throw Error("net " + net_name_[size_t(net)] + " has no shape on the routing grid");
+  std::vector<int>& tree = tree_;
+  tree.clear();
   std::vector<char> joined(groups.size(), 0);
   auto add_nodes = [&](const std::vector<int>& nodes) {
     for (int v : nodes)
-      if (!in_tree[size_t(v)]) { in_tree[size_t(v)] = 1; tree.push_back(v); }
+      if (!in_tree_[size_t(v)]) { in_tree_[size_t(v)] = 1; tree.push_back(v); }
   };
   auto add_path = [&](const std::vector<int>& path) {
     for (size_t k = 0; k + 1 < path.size(); ++k) out.edges.push_back({path[k], path[k + 1]});
     for (int v : path) out.nodes.push_back(v);
     add_nodes(path);
   };
-  if (groups.empty()) throw Error("net " + net_name_[size_t(net)] + " has no shape on the routing grid");
   add_nodes(groups[0]);
   joined[0] = 1;
 
   // Join the remaining fixed shapes, nearest first
   for (size_t left = groups.size() - 1; left > 0; --left) {
-    std::vector<char> target(size_t(grid_.size()), 0);
+    targets_.clear();
     for (size_t g = 0; g < groups.size(); ++g)
-      if (!joined[g])
-        for (int v : groups[g]) target[size_t(v)] = 1;
-    auto path = search(net, tree, target, present);
+      if (!joined[g]) targets_.insert(targets_.end(), groups[g].begin(), groups[g].end());
+    auto path = search(net, tree, targets_, present);
     if (path.empty()) throw Error("net " + net_name_[size_t(net)] + " cannot be routed");
     int end = path.back();
     add_path(path);
@@ -314,32 +513,26 @@ Router::NetRoute Router::route_net(int net, double present) {
   }
 
   // Reach two neighbouring access points with a pin net
-  if (problem_.pin_nets.count(net_name_[size_t(net)]) && !has_access(net, out)) {
-    std::vector<char> target(size_t(grid_.size()), 0);
-    std::vector<int> partner(size_t(grid_.size()), -1);
-    for (int v = 0; v < grid_.size(); ++v) {
-      if (grid_.layer(v) != M1 || !access_[size_t(v)]) continue;
-      if (!wire_ok_[size_t(net)][size_t(v)] && !in_tree[size_t(v)]) continue;
-      // Prefer a partner in the same column, so that the pin stays on its track
-      auto near_nodes = neighbours(v);
-      std::vector<int> around(near_nodes.begin(), near_nodes.end());
-      std::stable_sort(around.begin(), around.end(), [&](int a, int b) {
-        return (grid_.column(a) == grid_.column(v)) > (grid_.column(b) == grid_.column(v));
-      });
-      for (int w : around) {
-        if (grid_.layer(w) != M1 || !access_[size_t(w)] || !edge_allowed(net, v, w)) continue;
-        if (!wire_ok_[size_t(net)][size_t(w)] && !in_tree[size_t(w)]) continue;
-        partner[size_t(v)] = w;
-        target[size_t(v)] = 1;
+  if (pin_net_[size_t(net)] && !has_access(net, out)) {
+    const auto& wire_ok = wire_ok_[size_t(net)];
+    targets_.clear();
+    for (const auto& candidate : pin_candidates_[size_t(net)]) {
+      int v = candidate.node;
+      if (!wire_ok[size_t(v)] && !in_tree_[size_t(v)]) continue;
+      for (int w : candidate.partners) {
+        if (!wire_ok[size_t(w)] && !in_tree_[size_t(w)]) continue;
+        partner_[size_t(v)] = w;
+        targets_.push_back(v);
         break;
       }
     }
-    auto path = search(net, tree, target, present);
+    auto path = search(net, tree, targets_, present);
     if (path.empty()) throw Error("net " + net_name_[size_t(net)] + " cannot reach two pin access points");
     int end = path.back();
     add_path(path);
-    add_path({end, partner[size_t(end)]});
+    add_path({end, partner_[size_t(end)]});
   }
+  for (int v : tree) in_tree_[size_t(v)] = 0;
   std::sort(out.nodes.begin(), out.nodes.end());
   out.nodes.erase(std::unique(out.nodes.begin(), out.nodes.end()), out.nodes.end());
   return out;
@@ -366,7 +559,7 @@ bool Router::keep_access_clear(const std::vector<NetRoute>& routes, bool routed)
     std::vector<std::vector<int>> near(points.size());
     for (size_t p = 0; p < points.size(); ++p) {
       int v = points[p];
-      Box pad = via_pad("Metal2", grid_.x[grid_.column(v)], grid_.y[grid_.track(v)], rules_);
+      Box pad = via_box(grid_.id(M2, grid_.track(v), grid_.column(v)));
       for (int dj = -1; dj <= 1; ++dj) {
         int j = grid_.track(v) + dj;
         if (j < 0 || j >= grid_.tracks) continue;
@@ -401,6 +594,7 @@ bool Router::keep_access_clear(const std::vector<NetRoute>& routes, bool routed)
 
 RouteResult Router::run() {
   build_grid();
+  build_links();
   const int n = grid_.size();
 
   // Nets
@@ -416,6 +610,29 @@ RouteResult Router::run() {
   for (const auto& f : problem_.fixed)
     if (f.layer == "Metal1" || f.layer == "Metal2")
       fixed_.push_back({f.layer == "Metal1" ? M1 : M2, net_id_[f.net], f.box, spacing_to(f, rules_)});
+  build_buckets();
+
+  // Which nets may use each wire, via and edge box; Metal2 only on its rows
+  const int row_step = rules_.count("metal2_row_step");
+  auto on_metal2_row = [&](int v) {
+    int j = grid_.track(v);
+    return grid_.layer(v) == M1 || (j % row_step == 0 && j > 0 && j + 1 < grid_.tracks);
+  };
+  std::vector<int> wire_verdict(size_t(n), no_net), via_verdict(size_t(n), no_net);
+  std::vector<int> right_verdict(size_t(n), no_net), up_verdict(size_t(n), no_net);
+  for (int v = 0; v < n; ++v) {
+    int L = grid_.layer(v), j = grid_.track(v), i = grid_.column(v);
+    if (on_metal2_row(v)) {
+      wire_verdict[size_t(v)] = verdict(wire_box(v), L, false);
+      via_verdict[size_t(v)] = verdict(via_box(v), L, false);
+    }
+    if (i + 1 < grid_.columns && on_metal2_row(v) && on_metal2_row(v + 1))
+      right_verdict[size_t(v)] = verdict(edge_box(v, v + 1), L, true);
+    if (L == M1 && j + 1 < grid_.tracks)
+      up_verdict[size_t(v)] = verdict(edge_box(v, grid_.id(L, j + 1, i)), L, true);
+    if (L == M2 && j + m2_step_ < grid_.tracks && on_metal2_row(v) && on_metal2_row(grid_.id(L, j + m2_step_, i)))
+      up_verdict[size_t(v)] = verdict(edge_box(v, grid_.id(L, j + m2_step_, i)), L, true);
+  }
 
   // Usable nodes and edges of each net
   wire_ok_.assign(size_t(nets), std::vector<char>(size_t(n), 0));
@@ -423,33 +640,36 @@ RouteResult Router::run() {
   for (auto& e : edge_ok_) e.assign(size_t(nets), std::vector<char>(size_t(n), 0));
   for (int k = 0; k < nets; ++k)
     for (int v = 0; v < n; ++v) {
-      int L = grid_.layer(v);
-      bool m2_row = L == M1 || (grid_.track(v) % rules_.count("metal2_row_step") == 0 && grid_.track(v) > 0 &&
-                                grid_.track(v) + 1 < grid_.tracks);
-      if (!m2_row) continue;
-      wire_ok_[size_t(k)][size_t(v)] = box_ok(k, wire_box(v), L, false);
-      via_ok_[size_t(k)][size_t(v)] = box_ok(k, via_box(v), L, false);
+      if (!on_metal2_row(v)) continue;
+      wire_ok_[size_t(k)][size_t(v)] = allows(wire_verdict[size_t(v)], k);
+      via_ok_[size_t(k)][size_t(v)] = allows(via_verdict[size_t(v)], k);
     }
   for (int k = 0; k < nets; ++k)
     for (int v = 0; v < n; ++v) {
       int L = grid_.layer(v), j = grid_.track(v), i = grid_.column(v);
       bool m2_row = L == M1 || wire_ok_[size_t(k)][size_t(v)];
       if (i + 1 < grid_.columns && m2_row && (L == M1 || wire_ok_[size_t(k)][size_t(v + 1)]))
-        edge_ok_[0][size_t(k)][size_t(v)] = box_ok(k, edge_box(v, v + 1), L, true);
+        edge_ok_[0][size_t(k)][size_t(v)] = allows(right_verdict[size_t(v)], k);
       if (j + 1 < grid_.tracks && L == M1)
-        edge_ok_[1][size_t(k)][size_t(v)] = box_ok(k, edge_box(v, grid_.id(L, j + 1, i)), L, true);
+        edge_ok_[1][size_t(k)][size_t(v)] = allows(up_verdict[size_t(v)], k);
       if (j + m2_step_ < grid_.tracks && L == M2 && wire_ok_[size_t(k)][size_t(v)] &&
           wire_ok_[size_t(k)][size_t(grid_.id(L, j + m2_step_, i))])
-        edge_ok_[1][size_t(k)][size_t(v)] = box_ok(k, edge_box(v, grid_.id(L, j + m2_step_, i)), L, true);
+        edge_ok_[1][size_t(k)][size_t(v)] = allows(up_verdict[size_t(v)], k);
       if (L == M1) edge_ok_[2][size_t(k)][size_t(v)] = via_ok_[size_t(k)][size_t(v)] &&
                                                        via_ok_[size_t(k)][size_t(grid_.id(M2, j, i))];
     }
 
   // Fixed shapes of a net that touch form one terminal
+  std::map<std::string, int> layer_id;
+  std::vector<int> shape_net, shape_layer;
+  for (const auto& f : problem_.fixed) {
+    shape_net.push_back(net_id_[f.net]);
+    shape_layer.push_back(layer_id.emplace(f.layer, int(layer_id.size())).first->second);
+  }
   UnionFind uf(int(problem_.fixed.size()));
   for (size_t a = 0; a < problem_.fixed.size(); ++a)
     for (size_t b = a + 1; b < problem_.fixed.size(); ++b)
-      if (problem_.fixed[a].net == problem_.fixed[b].net && problem_.fixed[a].layer == problem_.fixed[b].layer &&
+      if (shape_net[a] == shape_net[b] && shape_layer[a] == shape_layer[b] &&
           problem_.fixed[a].box.touches(problem_.fixed[b].box))
         uf.join(int(a), int(b));
   groups_.assign(size_t(nets), {});
@@ -458,11 +678,14 @@ RouteResult Router::run() {
     const auto& f = problem_.fixed[a];
     if (f.layer != "Metal1") continue;
     auto& nodes = by_root[uf.find(int(a))];
-    for (int v = 0; v < grid_.columns * grid_.tracks; ++v)
-      if (f.box.contains(grid_.x[grid_.column(v)], grid_.y[grid_.track(v)])) nodes.push_back(v);
+    for (int j = 0; j < grid_.tracks; ++j) {
+      if (grid_.y[size_t(j)] < f.box.y0 || grid_.y[size_t(j)] > f.box.y1) continue;
+      for (int i = 0; i < grid_.columns; ++i)
+        if (f.box.contains(grid_.x[size_t(i)], grid_.y[size_t(j)])) nodes.push_back(grid_.id(M1, j, i));
+    }
   }
   std::map<int, int> root_net;
-  for (size_t a = 0; a < problem_.fixed.size(); ++a) root_net[uf.find(int(a))] = net_id_[problem_.fixed[a].net];
+  for (size_t a = 0; a < problem_.fixed.size(); ++a) root_net[uf.find(int(a))] = shape_net[a];
   for (auto& [root, nodes] : by_root) {
     std::sort(nodes.begin(), nodes.end());
     nodes.erase(std::unique(nodes.begin(), nodes.end()), nodes.end());
@@ -480,6 +703,7 @@ RouteResult Router::run() {
   auto access_y = rules_.lengths("access_y");
   for (int v = 0; v < grid_.columns * grid_.tracks; ++v)
     if (std::find(access_y.begin(), access_y.end(), grid_.y[grid_.track(v)]) != access_y.end()) access_[size_t(v)] = 1;
+  build_tables();
 
   // Mark where other nets' Metal2 would crowd the access points of each pin's own shapes
   m2_blocked_.assign(size_t(nets), std::vector<char>(size_t(n), 0));
@@ -494,6 +718,8 @@ RouteResult Router::run() {
   for (const auto& name : problem_.nets) order.push_back(net_id_[name]);
   const int limit = rules_.generator_int("router_iterations");
   const int rounds = rules_.generator_int("router_rounds");
+  const double history_step = rules_.generator_real("router_history_factor");
+  const double growth = rules_.generator_real("router_present_growth");
   for (int round = 1;; ++round) {
     history_.assign(size_t(n), 0.0);
     occupancy_.assign(size_t(n), 0);
@@ -510,9 +736,9 @@ RouteResult Router::run() {
       for (int v = 0; v < n; ++v)
         if (occupancy_[size_t(v)] > 1) {
           clean = false;
-          history_[size_t(v)] += rules_.generator_real("router_history_factor");
+          history_[size_t(v)] += history_step;
         }
-      present *= rules_.generator_real("router_present_growth");
+      present *= growth;
       result.iterations = it;
     }
     if (!clean) {
@@ -600,18 +826,35 @@ void fix_area_and_notches(std::vector<Rect>& rects, Coord width, const Rules& ru
     Coord grid = rules.grid();
     Coord margin = space / 2;
     auto keepout = phase_keepout(rules);
+    // Spacing to a shape of this layer, as spacing_to gives it, with the rules read once
+    const Coord wide_width = m1 ? rules.rule("M1.e.w") : 0, wide_space = m1 ? rules.rule("M1.e") : 0;
+    auto spacing = [&](const Box& box) {
+      if (!m1) return space;
+      return std::min(box.width(), box.height()) > wide_width ? wide_space : space;
+    };
 
-    // Pieces: same net, same layer, touching
+    // Pieces: same net, same layer, touching; nets compared by number
     std::vector<size_t> index;
+    std::vector<int> net_of;  // per entry of index
+    std::map<std::string, int> net_number;
     for (size_t k = 0; k < rects.size(); ++k)
-      if (rects[k].layer == layer) index.push_back(k);
+      if (rects[k].layer == layer) {
+        index.push_back(k);
+        net_of.push_back(net_number.emplace(rects[k].net, int(net_number.size())).first->second);
+      }
     UnionFind uf(int(index.size()));
     for (size_t a = 0; a < index.size(); ++a)
       for (size_t b = a + 1; b < index.size(); ++b)
-        if (rects[index[a]].net == rects[index[b]].net && rects[index[a]].box.touches(rects[index[b]].box))
+        if (net_of[a] == net_of[b] && rects[index[a]].box.touches(rects[index[b]].box))
           uf.join(int(a), int(b));
-    std::map<int, std::vector<size_t>> pieces;
-    for (size_t a = 0; a < index.size(); ++a) pieces[uf.find(int(a))].push_back(index[a]);
+    std::map<int, std::vector<size_t>> by_root;
+    for (size_t a = 0; a < index.size(); ++a) by_root[uf.find(int(a))].push_back(index[a]);
+    struct Piece {
+      std::vector<size_t> members;
+      int net;
+    };
+    std::vector<Piece> pieces;  // in the order of their roots
+    for (auto& [root, members] : by_root) pieces.push_back({std::move(members), net_of[size_t(root)]});
 
     auto clear_of_others = [&](const Box& box, const std::string& net, const std::vector<size_t>& own) {
       if (box.x0 < margin || box.x1 > width - margin) return false;
@@ -619,18 +862,17 @@ void fix_area_and_notches(std::vector<Rect>& rects, Coord width, const Rules& ru
         const auto& r = rects[k];
         if (r.layer != layer) continue;
         if (r.net == net && std::find(own.begin(), own.end(), k) != own.end()) continue;
-        if (too_close(box, r.box, spacing_to(r, rules))) return false;
+        if (too_close(box, r.box, spacing(r.box))) return false;
       }
       return true;
     };
 
-    // Notches between pieces of one net
-    for (auto& [ra, a] : pieces)
-      for (auto& [rb, b] : pieces) {
-        if (ra >= rb) continue;
-        for (size_t p : a)
-          for (size_t q : b) {
-            if (rects[p].net != rects[q].net) continue;
+    // Notches between pieces of one net (a piece holds one net only)
+    for (size_t first = 0; first < pieces.size(); ++first)
+      for (size_t second = first + 1; second < pieces.size(); ++second) {
+        if (pieces[first].net != pieces[second].net) continue;
+        for (size_t p : pieces[first].members)
+          for (size_t q : pieces[second].members) {
             const Box& x = rects[p].box;
             const Box& y = rects[q].box;
             if (!too_close(x, y, space) || x.touches(y)) continue;
@@ -649,7 +891,8 @@ void fix_area_and_notches(std::vector<Rect>& rects, Coord width, const Rules& ru
       }
 
     // Minimum area: lengthen the longest rectangle of a small piece
-    for (auto& [root, members] : pieces) {
+    for (const auto& piece : pieces) {
+      const auto& members = piece.members;
       std::vector<Box> boxes;
       for (size_t k : members) boxes.push_back(rects[k].box);
       double area = union_area(boxes);

@@ -30,7 +30,10 @@ SIGNOFF_CONFIG := signoff/oxtrel.toml
 ALL_CELLS := $(foreach dir,$(wildcard cells/*/),$(if $(wildcard $(dir)$(notdir $(dir:/=)).cell),$(notdir $(dir:/=))))
 CELLS ?= $(ALL_CELLS)
 BENCH_SOURCES := cells/INV_X1/INV_X1.cell cells/TAP/TAP.cell \
-  tests/cases/probes/PROBE_CPAL_BUF_W4.cell tests/cases/probes/PROBE_CPAL_AO21.cell
+  tests/cases/probes/PROBE_CPAL_BUF_W1.cell tests/cases/probes/PROBE_CPAL_BUF_W4.cell
+# Probes counted at several n5_w, as source:value
+BENCH_SWEEPS := tests/cases/probes/PROBE_CPAL_AO21.cell:1.0 tests/cases/probes/PROBE_CPAL_AO21.cell:2.33 \
+  tests/cases/probes/PROBE_CPAL_AO21.cell:4.0
 PHASES := install core cells views block unit signoff probes-signoff
 
 .PHONY: all install core cells lef views test unit signoff bench clean
@@ -134,10 +137,12 @@ signoff: cells
 # Count instructions of one generation per cell, library cells and the largest CPAL probes
 bench: core
 	@mkdir -p build/bench
-	@for source in $(BENCH_SOURCES); do \
-	  cell=$$(basename $$source .cell); \
+	@for item in $(BENCH_SOURCES) $(BENCH_SWEEPS); do \
+	  source=$${item%%:*}; value=$${item#*:}; \
+	  cell=$$(basename $$source .cell); args=""; \
+	  if [ "$$value" != "$$item" ]; then cell=$$cell.n5_w$$value; args="-p n5_w=$$value"; fi; \
 	  valgrind --tool=callgrind --callgrind-out-file=build/bench/$$cell.callgrind \
-	    $(OXTREL) cell --rules $(RULES) $$source \
+	    $(OXTREL) cell --rules $(RULES) $$source $$args \
 	    --gds build/bench/$$cell.gds --lef build/bench/$$cell.lef \
 	    >build/bench/$$cell.log 2>&1 || { cat build/bench/$$cell.log; exit 1; }; \
 	  count=$$(sed -n 's/^totals: *//p' build/bench/$$cell.callgrind); \

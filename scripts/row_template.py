@@ -27,7 +27,7 @@ def value_text(key, value):
             return f"{value[0]:.2f} x {value[1]:.2f}"
         return ", ".join(f"{v:.2f}" for v in value)
     if isinstance(value, int):
-        return {"tap_sites": f"{value} sites", "metal2_row_step": f"every {value} tracks"}.get(key, str(value))
+        return {"tap_sites": f"{value} sites", "metal2_row_step": "every track" if value == 1 else f"every {value} tracks"}.get(key, str(value))
     return f"{value:.2f}"
 
 

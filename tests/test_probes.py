@@ -17,20 +17,21 @@ CHECKS = PROBES / "checks"
 CONFIG = ROOT / "signoff" / "probes.toml"
 # Copies of a probe under other device or net names, for the name-independence tests only
 RENAMED = {"PROBE_AOI21_RENAMED": "PROBE_AOI21", "PROBE_CPAL_XOR2_RENAMED": "PROBE_CPAL_XOR2",
-           "PROBE_CPAL_AO21_RENAMED": "PROBE_CPAL_AO21"}
+           "PROBE_CPAL_AO21_RENAMED": "PROBE_CPAL_AO21", "PROBE_CPAL_BUF_W1_RENAMED": "PROBE_CPAL_BUF_W1"}
 LENGTH_RULES = ("M1.a", "M1.b", "M2.a", "M2.b", "M2.c", "M2.c1", "V1.a", "V1.b", "V1.c", "V1.c1")
 ALL_SOURCES = sorted(path.stem for path in PROBES.glob("*.cell"))
 SIGNED = [name for name in ALL_SOURCES if name not in RENAMED]
 
-# Widest allowed width in sites, as `make probes` measured them with both MOS rows in one tier each,
-# in the change that ordered the rows together. A probe that grows wider, or stops generating, fails.
+# Widest allowed width in sites, as `make probes` measured them in the change that put narrow nMOS in two
+# tiers of the nMOS band (the three buffers are in two tiers; AND2, XOR2 and AO21 stay in one row because no
+# placement in two tiers routes). A probe that grows wider, or stops generating, fails.
 WIDTH_RECORD = {
     "PROBE_AOI21": 7,
     "PROBE_CPAL_AND2": 25,
     "PROBE_CPAL_AO21": 35,
-    "PROBE_CPAL_BUF_F16": 35,
-    "PROBE_CPAL_BUF_W1": 23,
-    "PROBE_CPAL_BUF_W4": 27,
+    "PROBE_CPAL_BUF_F16": 28,
+    "PROBE_CPAL_BUF_W1": 12,
+    "PROBE_CPAL_BUF_W4": 20,
     "PROBE_CPAL_XOR2": 23,
 }
 

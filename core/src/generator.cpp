@@ -4,6 +4,7 @@
 #include <algorithm>
 #include <map>
 #include <set>
+#include <tuple>
 
 #include "oxtrel/placer.hpp"
 #include "oxtrel/router.hpp"
@@ -491,12 +492,16 @@ void Builder::finish() {
     if (pin.use == "signal" && free_access_points(out, pin.name, rules) < 2)
       throw Error("pin " + pin.name + " keeps fewer than two free access points");
 
-  // Join straight runs of one net into single rectangles
-  std::map<std::pair<std::string, std::string>, std::vector<Rect>> runs;
+  // Join straight runs of one net into single rectangles; Metal1 inside a port joins only Metal1 inside a port,
+  // so that the LEF keeps the port clear of its own net's obstructions
+  std::map<std::tuple<std::string, std::string, bool>, std::vector<Rect>> runs;
   std::vector<Rect> merged;
   for (const auto& r : out.rects) {
+    bool in_port = r.layer == "Metal1" && std::any_of(out.rects.begin(), out.rects.end(), [&](const Rect& q) {
+                     return q.layer == "Metal1_pin" && q.net == r.net && r.box.within(q.box);
+                   });
     if (r.net.empty()) merged.push_back(r);
-    else runs[{r.layer, r.net}].push_back(r);
+    else runs[{r.layer, r.net, in_port}].push_back(r);
   }
   for (auto& [key, group] : runs) {
     for (bool changed = true; changed;) {
@@ -516,6 +521,9 @@ void Builder::finish() {
     merged.insert(merged.end(), group.begin(), group.end());
   }
   out.rects = merged;
+  for (const auto& pin : spec.pins)
+    if (pin.use == "signal" && free_access_points(out, pin.name, rules) < 2)
+      throw Error("pin " + pin.name + " keeps fewer than two free access points once its runs are joined");
 
   // Fixed order, so that equal input gives equal bytes
   std::stable_sort(out.rects.begin(), out.rects.end(), [](const Rect& a, const Rect& c) {

@@ -472,8 +472,6 @@ Row order_row(std::vector<Finger> fingers, bool pmos, const Rules& rules) {
   return row;
 }
 
-namespace {
-
 std::vector<Placement> place_one_row(const CellSpec& spec, const Rules& rules) {
   Grid grid(rules);
   std::map<std::string, int> nets;
@@ -608,8 +606,6 @@ std::vector<Placement> place_one_row(const CellSpec& spec, const Rules& rules) {
   }
   return out;
 }
-
-}  // namespace
 
 // The narrower of the placements in two tiers and in one row comes first, one row on a tie
 std::vector<Placement> place_all(const CellSpec& spec, const Rules& rules) {

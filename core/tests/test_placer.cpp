@@ -126,7 +126,7 @@ TEST_CASE("gates of different nets never share a column or crowd the contact row
   auto rules = project_rules();
   auto text = cell_text(devices, {"g0", "g1"});
   text += "[[device]]\nname = \"MP\"\ntype = \"sg13_hv_pmos\"\nw = 0.5\nl = 0.4\ndrain = \"Y\"\ngate = \"g1\"\nsource = \"VDD\"\n";
-  auto pl = oxtrel::place(oxtrel::parse_cell(text, "t", rules), rules);
+  auto pl = oxtrel::place_one_row(oxtrel::parse_cell(text, "t", rules), rules).front();
   for (int c = 0; c < pl.columns; ++c) {
     const auto& n = pl.nmos.columns[size_t(c)];
     for (int d = std::max(0, c - 1); d <= std::min(pl.columns - 1, c + 1); ++d) {

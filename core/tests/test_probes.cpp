@@ -107,10 +107,10 @@ TEST_CASE("14 fingers a row are ordered exactly, 15 by the heuristic, each into 
   }
 }
 
-TEST_CASE("the 16-finger CPAL buffer is placed by the heuristic and routes") {
+TEST_CASE("the 16-finger CPAL buffer is placed by the heuristic in one row, and routes") {
   auto rules = project_rules();
   auto spec = oxtrel::load_cell(probe_path("PROBE_CPAL_BUF_F16"), rules);
-  auto pl = oxtrel::place(spec, rules);
+  auto pl = oxtrel::place_one_row(spec, rules).front();
   CHECK(pl.nmos.fingers.size() == 16);
   CHECK_FALSE(pl.nmos.exact);
   CHECK(gates_apart(pl));
@@ -187,7 +187,7 @@ TEST_CASE("a gate on VDD is tied to the VDD rail inside the cell, clear of a TAP
       if (p.layer == "GatPoly" && p.box.x0 <= c.box.x0 && c.box.x1 <= p.box.x1 && p.box.y0 <= c.box.y0)
         CHECK(h - tie - p.box.y1 >= rules.rule("Gat.d"));
   }
-  CHECK(ties == 2);  // N9 and N10
+  CHECK(ties == 1);  // N9 and N10 on one poly stripe through both tiers
 }
 
 TEST_CASE("no placement tried puts gates of two nets on one poly column") {

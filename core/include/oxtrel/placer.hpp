@@ -63,7 +63,10 @@ std::vector<Finger> make_fingers(const CellSpec& spec, const Rules& rules, bool 
 // Orders one row alone for diffusion sharing
 Row order_row(std::vector<Finger> fingers, bool pmos, const Rules& rules);
 
-// Placements of both rows ordered together, best first
+// Placements with every nMOS finger in one row, best first
+std::vector<Placement> place_one_row(const CellSpec& spec, const Rules& rules);
+
+// Placements in one row and in two tiers, the narrower first
 std::vector<Placement> place_all(const CellSpec& spec, const Rules& rules);
 
 Placement place(const CellSpec& spec, const Rules& rules);

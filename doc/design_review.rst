@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds every finding raised against the Oxtrel architecture, with the failing case that makes it real, its severity, the fix taken into the plan and the test or run that shows the fix holds. Rows DR1 to DR12 come from the review of the first plan (Design review of the architecture). Rows R6-1 to R6-3 come from the second review, raised as issue 6. Rows C1 to C4 come from probes of the core on cells outside the library, row C5 from the first run of the block flow on characterised Liberty, rows C6 and C7 from the probe cells of ``tests/cases/probes`` while the core was made ready for CPAL cells, and rows RV1 to RV5 from one reviewer's read of that change before it landed. A step is one of the order of work in Oxtrel architecture, section 13.
+This table holds every finding raised against the Oxtrel architecture, with the failing case that makes it real, its severity, the fix taken into the plan and the test or run that shows the fix holds. Rows DR1 to DR12 come from the review of the first plan (Design review of the architecture). Rows R6-1 to R6-3 come from the second review, raised as issue 6. Rows DR14 to DR16 come from the review of the plan's two tiers in the nMOS band. Rows C1 to C4 come from probes of the core on cells outside the library, row C5 from the first run of the block flow on characterised Liberty, rows C6 and C7 from the probe cells of ``tests/cases/probes`` while the core was made ready for CPAL cells, rows RV1 to RV5 from one reviewer's read of that change before it landed, and rows T1 to T5 from the work on two tiers. A step is one of the order of work in Oxtrel architecture, section 13.
 
 A row is closed only when its covering test or run exists and passes in CI. Until then the finding stands in the pending list (``signoff/pending``) under the key ``plan:review:ID``, and no release is cut while that list holds a row. When you land the part that covers a finding, you update the row's status and remove its pending row in the same change. A fix may not ease a requirement or a locked row.
 
@@ -87,6 +87,24 @@ A row is closed only when its covering test or run exists and passes in CI. Unti
      - Exact search up to 14 devices a row and a deterministic heuristic above.
      - The placer tests in ``core/tests`` (14 fingers searched exactly, 15 by the heuristic). ``make bench``, which reports instruction counts under callgrind.
      - Open in part. The search bound is covered, now on the longer row of the joint search (row C4). ``make bench`` counts the CPAL buffer probe at ``n5_w`` = 4.0 and the AO21 probe at 1.0 as well. In ``make bench`` on the last commit of the change that closed C4 they took 172 and 526 million instructions, most of it in routing (callgrind), while the plan allows a PCell 50 ms. The count on CPAL_AO21 itself, at the widths the plan names, stays on the pending list until that cell exists (step 10).
+   * - DR14
+     - Tier gaps cannot be met with contacts on the track grid. N7's contact under a 1.0 um N5 must lie between y 1.30 and 1.40, and no Metal1 track does.
+     - medium
+     - A gate contact between the tiers sits where the tier gap puts it, ``Cnt.e`` plus half a contact above the lower Activ (y 1.30 for N7). Its Metal1 takes the end enclosure ``M1.c1`` along x, so it covers y 1.22 to 1.38, holds the track at 1.26 and leaves the track at 1.68 free. A contact whose Metal1 covers no track is joined to the nearest one by a short Metal1 jog.
+     - Core tests "the first three cases of the tier-gap table are placed at their least gap and never 0.005 under it" and "the buffer probe routes in two tiers, every signal pin keeping two access points". signoff's drc and lvs on the buffer probes in ``signoff/probes.toml``.
+     - Closed for the buffer probes. The 12-site buffer is in row T1.
+   * - DR15
+     - Stacking changes the layout inside the ``n5_w`` sweep. N5 fits over N7 only up to 1.10 um, and below 0.50 um "wider on top" would put VSS diffusion under the PHI column.
+     - medium
+     - A chain takes the upper tier by what its diffusions reach, not by width: first the fingers on the clock net, then the fingers on nets of the pMOS band, then width. So N5 and N6 stay over N7 and N8 at every ``n5_w`` where the pair fits. A stack whose tiers do not fit the band leaves it, and its fingers are laid as one chain in the lower tier.
+     - Core test "N5 and N6 stay over N7 and N8 up to 1.10 um and leave the stack at 1.105, and each routes", on the buffer probe at 0.30, 0.50, 1.10 and 1.105. The sizing study's report of width and arrangement per point belongs to step 7.
+     - Open in part. At 1.10 the placement in two tiers does not route and the cell falls back to one row (row T3).
+   * - DR16
+     - The placer's budget was measured only where the heuristic runs. With N9 and N10, CPAL_AO21 has 14 nMOS at ``n5_w`` = 1.0 (exact search) and 16 at 4.0 (heuristic), and only 4.0 was counted.
+     - low
+     - Tiers are assigned by rule, not searched. Two chains share poly columns where a connected part, or two parts, can be laid as two chains with one gate sequence (an exact search over pairs of fingers with the fewest breaks), and a part that splits into two chains between the same two nets stacks. The rest of the nMOS fingers form one chain of the lower tier, searched as before, so the bound of ``exact_search_limit`` counts the fingers of that chain. ``make bench`` counts the AO21 probe at ``n5_w`` = 1.0, 2.33 and 4.0 and the buffer probe in two tiers.
+     - ``make bench``.
+     - Open on the pending list with row DR12 until every count is under the budget.
    * - R6-1
      - Stage 2 passing a 1 must lift X to at least VDD + VTN, which is 3.3 + 1.10 = 4.40 V at typ and 3.0 + 1.11 = 4.11 V at slow. While PHI2 still holds after A has returned to 0, N1 and N2 have 0 V on their gates and X on their drains, so their VGD is at least that level (about 4.7 V in the schematic trial) against the 3.6 V of the stress row. VGD does not depend on L, so a variant at L = 0.6 is stressed the same and a longer L cannot cure it (Oxtrel architecture, sections 3 and 7.4). Probe figures: see the note below the table.
      - high
@@ -183,7 +201,7 @@ findings. Each row names the test that covers it.
      - medium
      - None beyond row C2. In a cell of one nMOS row, Y and Y_N each join the two bands by a vertical Metal1 wire, and PHI has strips on both sides of one of them, so some net must cross a pin's metal. Only Metal2 can, and every Metal2 row is an access row. The crossed pieces are left out of the pin's port and listed under ``OBS``, so no Metal2 lies on an access point of a port.
      - ``tests/test_probes.py`` "test_no_foreign_metal2_at_access_points" on the ports.
-     - Open on the pending list. Two tiers in the nMOS band (the next step of the core) change the arrangement, and the crossings are to be counted again there.
+     - Open on the pending list. The buffer probes now use two tiers, and the crossings there have not been counted again.
    * - RV4
      - Renaming internal nets changed the layout: XI renamed A9 in the XOR2 probe, and T and T_N renamed ZT and AT in the AO21 probe, because fingers were sorted on net names.
      - medium
@@ -197,54 +215,110 @@ findings. Each row names the test that covers it.
      - Core test "a pMOS row with more orderings than are tried still lines up with the nMOS row".
      - Open on the pending list. The shorter row is exact only while its orderings with the fewest breaks number 64 or fewer.
 
+Two tiers in the nMOS band
+--------------------------
+
+The placer lays narrow nMOS in two tiers of the nMOS band. The lower tier starts at the band's bottom, as a single
+row does. The upper tier rises to the band's top where the tier gap allows, which leaves the Metal1 tracks between
+the tiers free for gate contacts and wiring, and is lifted only by what the rules file asks between the shapes of
+the two tiers. Each placement in two tiers is drawn and checked against Act.b, Gat.b, Gat.d, Cnt.b, Cnt.e, Cnt.f and
+M1.b before it is offered to the router. The placer offers the narrower of the placements in two tiers and in one row
+first, one row on a tie, and the generator falls back to the other kind when none of the first routes. Cell Metal2
+may now take every Metal1 track, and a Via1's Metal2 pad claims the tracks beside it from other nets. The rows below
+come from this work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - row
+     - failing case
+     - severity
+     - fix, or why none
+     - test or run
+   * - T1
+     - The 12-device buffer with N9 and N10 was 23 sites wide in one row. The layout trial drew it in 11 sites with a gate pitch off the Metal2 grid (0.83 um a finger).
+     - medium
+     - Two tiers. The buffer probe at ``n5_w`` = 1.0 generates in 12 sites (5.76 um). Its pass network and N9, N10 take seven columns with shared poly (XI, A, XI, VDD under XIN, A_N, XIN, VDD) and the output stage five (N5, N6 over N7, N8, with P1 and P2 above). Every column is on the 0.48 Metal2 pitch, so each finger takes two columns (0.96 um) against the trial's 0.83 um, and the trial's 11 sites cannot be reached on this grid.
+     - The width record of ``tests/test_probes.py``. signoff's drc, abutment, lvs, pex, lef and original passed on the buffer probes in the change that brought the tiers (``make probes-signoff``).
+   * - T2
+     - The placements in two tiers of the AND2 (13 columns), XOR2 (12) and AO21 (18) probes do not route. The router reports A and A_N, whose diffusions and gate contacts share columns of the two tiers, crossing each other in every one of the ``placement_choices`` placements.
+     - medium
+     - None yet. The three probes stay in one row (25, 23 and 35 sites).
+     - Listed on the pending list.
+   * - T3
+     - At ``n5_w`` = 1.10 the buffer's placement in two tiers, with N5 exactly 0.73 over N7, does not route, and the cell falls back to one row (23 sites).
+     - low
+     - None yet.
+     - Core test "N5 and N6 stay over N7 and N8 up to 1.10 um ..." prints the width at each point. Listed on the pending list.
+   * - T4
+     - The placer never contacts two gates between the tiers, the table's 0.92 case. With the upper tier at the band's top, a pMOS gate above it contacted in the gap comes 0.12 from the upper gate's end cap (Gat.b).
+     - low
+     - None yet. The case stays as a core test that is expected to fail.
+     - Core test "two gates contacted between the tiers are placed at the table's 0.92", tagged as a listed miss. Listed on the pending list.
+   * - T5
+     - Joining straight runs of one net after the ports were drawn merged a port piece with a piece outside it, so the LEF listed the merged piece under ``OBS`` over its own port, and AND2, XOR2 and AO21 pins were left with one or no landable points.
+     - high
+     - Metal1 inside a port joins only Metal1 inside a port, and the access guard runs again on the final shapes.
+     - Core test "every probe routes, and every signal pin keeps two clear access points on its port", which failed on the three probes before the fix.
+
 Widths of the probe cells
 -------------------------
 
 The probe cells of ``tests/cases/probes`` are test inputs written from Oxtrel architecture, section 3, not library
-cells. Their widths below are those that the core test "every probe routes" printed and that ``make probes``
-reported in the change that closed rows C2 to C4, with every nMOS in one row. ``tests/test_probes.py`` holds them as
-a record and fails when a probe grows wider or stops generating. signoff's drc, abutment, lvs, pex, lef and
-original checks passed on every probe in ``signoff/probes.toml``.
+cells. The widths below are those that the core test "every probe routes" printed and ``make probes`` reported in
+the change that brought two tiers. The column "one row" gives the width with every nMOS in one row, from the change
+that closed rows C2 to C4, and "two tiers" the width of the best placement in two tiers. ``tests/test_probes.py``
+holds the width each probe generates at as a record and fails when a probe grows wider or stops generating. signoff's
+drc, abutment, lvs, pex, lef and original checks passed on every probe in ``signoff/probes.toml``.
 
 .. list-table::
    :header-rows: 1
 
    * - probe
      - devices
-     - nMOS fingers
-     - width in sites
-   * - PROBE_AOI21 (13 columns before the joint search)
+     - one row
+     - two tiers
+     - generated
+   * - PROBE_AOI21
      - 6
-     - 3
+     - 7
+     - none formed
      - 7
    * - PROBE_CPAL_BUF_W1 (N5, N6 at 1.0 um)
      - 12
-     - 10
      - 23
+     - 12
+     - 12
    * - PROBE_CPAL_BUF_W4 (N5, N6 at 4.0 um, two fingers each)
      - 12
-     - 12
      - 27
+     - 20
+     - 20
    * - PROBE_CPAL_BUF_F16 (N5, N6 at 4.0 um, four fingers each)
      - 12
-     - 16
      - 35
+     - 28
+     - 28
    * - PROBE_CPAL_AND2
      - 12
-     - 10
+     - 25
+     - 13, not routed
      - 25
    * - PROBE_CPAL_XOR2
      - 12
-     - 10
+     - 23
+     - 12, not routed
      - 23
    * - PROBE_CPAL_AO21
      - 16
-     - 14
+     - 35
+     - 18, not routed
      - 35
 
-The CPAL probes with N9 and N10 are 23 sites wide at ``n5_w`` = 1.0 against the 19 of the 10-device buffer that the
-review measured without them. The pMOS row sits over N7 and N8, whose gates it shares, so the pMOS band is empty
-over most of each CPAL probe. Two tiers in the nMOS band, which would use it, are the next step of the core.
+At 4.0 um, N5 and N6 are folded into fingers too wide to stack, so only the pass network and N9, N10 take two tiers.
+The buffer probe at ``n5_w`` = 0.30 and 0.50 is 12 sites wide, at 1.10 it falls back to one row (23 sites, row T3),
+and at 1.105 the output stage leaves the stack and the cell is 16 sites wide.
 
 Probe of case R6-1
 ------------------

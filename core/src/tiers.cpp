@@ -240,13 +240,24 @@ bool band_contact_fits(Coord w, const ContactRules& cr, const Rules& rules) {
 }
 
 // Drawn shape with the row it belongs to: 0 lower tier, 1 upper tier, 2 pMOS, 3 a stripe through both tiers
+enum DrawnLayer { kActiv, kPoly, kCont, kMetal1, kOther };
+
 struct Drawn {
   Rect rect;
   int row;
   int column;
   bool gate_contact = false;  // Cont on poly
   bool poly_pad = false;
+  DrawnLayer layer = kOther;
 };
+
+DrawnLayer layer_of(const std::string& name) {
+  if (name == "Activ") return kActiv;
+  if (name == "GatPoly") return kPoly;
+  if (name == "Cont") return kCont;
+  if (name == "Metal1") return kMetal1;
+  return kOther;
+}
 
 class TierDrawing {
  public:
@@ -275,7 +286,7 @@ class TierDrawing {
   }
   void add(const std::string& layer, Box box, const std::string& net, int row, int column, bool gate_contact = false,
            bool poly_pad = false) {
-    out_.push_back({{layer, box, net}, row, column, gate_contact, poly_pad});
+    out_.push_back({{layer, box, net}, row, column, gate_contact, poly_pad, layer_of(layer)});
   }
   void contact(Coord x, Coord cy, const std::string& net, int row, int column);
   void rail_contact(Coord x, bool top, const std::string& net, int row, int column);
@@ -436,24 +447,26 @@ std::vector<Drawn> TierDrawing::draw() {
   return out_;
 }
 
+// Spacing rules of the check on drawn devices, read once
+struct Spacings {
+  Coord act_b, gat_b, gat_d, cnt_b, cnt_e, cnt_f, m1_b, gat_c, widest;
+  explicit Spacings(const Rules& rules)
+      : act_b(rules.rule("Act.b")), gat_b(rules.rule("Gat.b")), gat_d(rules.rule("Gat.d")), cnt_b(rules.rule("Cnt.b")),
+        cnt_e(rules.rule("Cnt.e")), cnt_f(rules.rule("Cnt.f")), m1_b(rules.rule("M1.b")), gat_c(rules.rule("Gat.c")) {
+    widest = std::max({act_b, gat_b, gat_d, cnt_b, cnt_e, cnt_f, m1_b});
+  }
+};
+
 // Least distance that two drawn shapes must keep, or -1 when no rule of this check applies to them
-Coord spacing(const Drawn& a, const Drawn& b, const Rules& rules) {
-  const std::string& la = a.rect.layer;
-  const std::string& lb = b.rect.layer;
-  auto pair = [&](const char* x, const char* y) { return (la == x && lb == y) || (la == y && lb == x); };
-  if (pair("Activ", "Activ")) return rules.rule("Act.b");
-  if (pair("GatPoly", "GatPoly")) return rules.rule("Gat.b");
-  if (pair("GatPoly", "Activ")) return rules.rule("Gat.d");
-  if (pair("Cont", "Cont")) return rules.rule("Cnt.b");
-  if (pair("Cont", "Activ")) {
-    const Drawn& cont = la == "Cont" ? a : b;
-    return cont.gate_contact ? rules.rule("Cnt.e") : -1;
-  }
-  if (pair("Cont", "GatPoly")) {
-    const Drawn& cont = la == "Cont" ? a : b;
-    return cont.gate_contact ? -1 : rules.rule("Cnt.f");
-  }
-  if (pair("Metal1", "Metal1")) return a.rect.net == b.rect.net ? -1 : rules.rule("M1.b");
+Coord spacing(const Drawn& a, const Drawn& b, const Spacings& rules) {
+  auto pair = [&](DrawnLayer x, DrawnLayer y) { return (a.layer == x && b.layer == y) || (a.layer == y && b.layer == x); };
+  if (pair(kActiv, kActiv)) return rules.act_b;
+  if (pair(kPoly, kPoly)) return rules.gat_b;
+  if (pair(kPoly, kActiv)) return rules.gat_d;
+  if (pair(kCont, kCont)) return rules.cnt_b;
+  if (pair(kCont, kActiv)) return (a.layer == kCont ? a : b).gate_contact ? rules.cnt_e : -1;
+  if (pair(kCont, kPoly)) return (a.layer == kCont ? a : b).gate_contact ? -1 : rules.cnt_f;
+  if (pair(kMetal1, kMetal1)) return a.rect.net == b.rect.net ? -1 : rules.m1_b;
   return -1;
 }
 
@@ -471,12 +484,15 @@ bool crosses(const Box& poly, const Box& activ, Coord cap) {
 
 // First pair of shapes that crowd each other, as text; empty when none
 std::string crowding(const std::vector<Drawn>& shapes, const Rules& rules) {
-  Coord cap = rules.rule("Gat.c");
+  Spacings spacings(rules);
+  Coord cap = spacings.gat_c;
+  double far = double(spacings.widest) * double(spacings.widest);
   for (size_t i = 0; i < shapes.size(); ++i)
     for (size_t j = i + 1; j < shapes.size(); ++j) {
       const Drawn& a = shapes[i];
       const Drawn& b = shapes[j];
-      Coord space = spacing(a, b, rules);
+      if (!a.rect.box.overlaps(b.rect.box) && gap_squared(a.rect.box, b.rect.box) >= far) continue;
+      Coord space = spacing(a, b, spacings);
       if (space < 0 || joined(a, b)) continue;
       bool overlap = a.rect.box.overlaps(b.rect.box);
       if (overlap && a.rect.layer != b.rect.layer) {
@@ -505,11 +521,12 @@ std::string crowding(const std::vector<Drawn>& shapes, const Rules& rules) {
 // then leaves the band
 bool settle_upper(Placement& pl, const std::vector<int>& piece_of, int pieces, const CellSpec& spec, const Rules& rules) {
   ContactRules cr(rules);
+  Spacings spacings(rules);
   std::vector<Coord> bottom(size_t(pieces), 0);
   for (int c = 0; c < pl.columns; ++c) {
     int k = piece_of[size_t(c)];
     if (k < 0) continue;
-    bottom[size_t(k)] = std::max(bottom[size_t(k)], cr.nband0 + pl.nmos.columns[size_t(c)].w + rules.rule("Act.b"));
+    bottom[size_t(k)] = std::max(bottom[size_t(k)], cr.nband0 + pl.nmos.columns[size_t(c)].w + spacings.act_b);
   }
   auto apply = [&]() {
     for (int c = 0; c < pl.columns; ++c)
@@ -523,7 +540,7 @@ bool settle_upper(Placement& pl, const std::vector<int>& piece_of, int pieces, c
       if (a.row != 0) continue;
       for (const auto& b : shapes) {
         if (b.row != 1 || piece_of[size_t(b.column)] < 0) continue;
-        Coord space = spacing(a, b, rules);
+        Coord space = spacing(a, b, spacings);
         if (space < 0) continue;
         if (b.rect.layer == "Cont" && a.rect.layer == "Activ" && !b.gate_contact) continue;
         if (a.rect.layer == "Cont" && b.rect.layer == "Activ" && !a.gate_contact) continue;

@@ -223,9 +223,10 @@ row does. The upper tier rises to the band's top where the tier gap allows, whic
 the tiers free for gate contacts and wiring, and is lifted only by what the rules file asks between the shapes of
 the two tiers. Each placement in two tiers is drawn and checked against Act.b, Gat.b, Gat.d, Cnt.b, Cnt.e, Cnt.f and
 M1.b before it is offered to the router. The placer offers the narrower of the placements in two tiers and in one row
-first, one row on a tie, and the generator falls back to the other kind when none of the first routes. Cell Metal2
-may now take every Metal1 track, and a Via1's Metal2 pad claims the tracks beside it from other nets. The rows below
-come from this work.
+first, one row on a tie, and the generator falls back to the other kind when none of the first routes. The router
+also holds a Via1's Metal2 pad against other nets' Metal2 on the tracks beside it, which matters only if
+``metal2_row_step`` is lowered to 1. A trial of that setting routed the buffer no narrower and left the AO21 probe at
+``n5_w`` = 2.33 unroutable, so cell Metal2 stays on every second track. The rows below come from this work.
 
 .. list-table::
    :header-rows: 1

@@ -240,7 +240,8 @@ std::vector<Outcome> LongSearch::run() {
 }
 
 // Columns of a row laid from its ordering, starting at column offset
-Row build_row(const RowProblem& p, const std::vector<Unit>& units, const Grid& grid, int offset, int width) {
+Row build_row(const RowProblem& p, const std::vector<Unit>& units, const Grid& grid, int offset, int width,
+              const std::vector<char>* broken) {
   Row row;
   row.pmos = p.pmos;
   row.columns.assign(size_t(offset), Column{});
@@ -256,7 +257,7 @@ Row build_row(const RowProblem& p, const std::vector<Unit>& units, const Grid& g
     Finger f = p.fingers[size_t(units[k].finger)];
     if (units[k].flip) std::swap(f.left, f.right);
     int gate_columns = p.gate_columns[size_t(units[k].finger)];
-    if (k == 0 || row.columns.back().net != f.left) {
+    if (k == 0 || (broken ? (*broken)[k] != 0 : row.columns.back().net != f.left)) {
       if (k > 0) {
         ++row.breaks;
         for (int e = 1; e < grid.break_columns; ++e) add(ColumnKind::Empty, "", -1, 0);
@@ -322,7 +323,7 @@ RowProblem make_problem(const std::vector<Finger>& fingers, bool pmos, const Gri
 // Sum over nets of the columns between a net's first and last use
 long wiring_of(const Placement& pl) {
   std::map<std::string, std::pair<int, int>> span;
-  for (const Row* row : {&pl.nmos, &pl.pmos})
+  for (const Row* row : {&pl.nmos, &pl.upper, &pl.pmos})
     for (int c = 0; c < int(row->columns.size()); ++c) {
       const auto& net = row->columns[size_t(c)].net;
       if (net.empty()) continue;

@@ -23,7 +23,7 @@ const char* const kRequiredTemplate[] = {
     "phi_pin_y", "phi_pin_width", "access_y", "metal1_pitch", "metal2_pitch", "metal2_offset",
     "metal2_row_step", "tap_sites", "tie_size", "tie_inset", "tap_spacing_max", "cell_width_max"};
 
-const char* const kRequiredGenerator[] = {"exact_search_limit", "beam_width", "block_orders",
+const char* const kRequiredGenerator[] = {"exact_search_limit", "beam_width", "block_orders", "tier_states",
                                           "placement_choices", "router_iterations", "router_rounds",
                                           "router_present_factor", "router_present_growth", "router_history_factor",
                                           "via_cost", "bend_cost", "access_cost", "metal2_cost"};

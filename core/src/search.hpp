@@ -199,11 +199,12 @@ class LongSearch {
   }
 };
 
-// Columns of a row laid from its ordering, starting at column offset
-Row build_row(const RowProblem& p, const std::vector<Unit>& units, const Grid& grid, int offset, int width);
+// Columns of a row laid from its ordering, starting at column offset; breaks where given, else where nets differ
+Row build_row(const RowProblem& p, const std::vector<Unit>& units, const Grid& grid, int offset, int width,
+              const std::vector<char>* broken = nullptr);
 RowProblem make_problem(const std::vector<Finger>& fingers, bool pmos, const Grid& grid, std::map<std::string, int>& nets);
 
-// Sum over nets of the columns between a net's first and last use
+// Sum over nets of the columns between a net's first and last use, over every row
 long wiring_of(const Placement& pl);
 
 // Ranks of nets that follow from the circuit alone

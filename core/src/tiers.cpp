@@ -25,15 +25,15 @@ struct Stack {
 // without breaks, starting on one net and ending on one net
 class TwoChains {
  public:
-  TwoChains(const RowProblem& p, std::uint64_t set, bool shared, Coord room)
-      : p_(p), set_(set), shared_(shared), room_(room) {}
+  TwoChains(const RowProblem& p, std::uint64_t set, bool shared, Coord room, size_t states)
+      : p_(p), set_(set), shared_(shared), room_(room), states_(states) {}
 
   // Every best solution, up to a limit
   std::vector<Stack> solve(size_t limit) {
     const int count = __builtin_popcountll(set_);
     if (count < 2 || count % 2) return {};
     int best = rest(0, -1, -1, -1);
-    if (best >= kNone) return {};
+    if (best >= kNone || memo_.size() > states_) return {};
     std::vector<Stack> out;
     Stack path;
     path.shared = shared_;
@@ -47,6 +47,7 @@ class TwoChains {
   std::uint64_t set_;
   bool shared_;
   Coord room_;  // band height less the least gap between the tiers
+  size_t states_;  // the search gives up, and the set stays in one row, past this many states
   std::map<std::tuple<std::uint64_t, int, int, int>, int> memo_;
 
   struct Step {
@@ -99,6 +100,7 @@ class TwoChains {
     auto key = std::make_tuple(used, end_a, end_b, start);
     auto it = memo_.find(key);
     if (it != memo_.end()) return it->second;
+    if (memo_.size() > states_) return kNone;
     int best = kNone;
     steps(used, [&](const Step& s) {
       int c = cost(s, end_a, end_b, start);
@@ -149,40 +151,6 @@ std::tuple<int, int, Coord> reach(const RowProblem& p, const std::vector<Unit>& 
     width += f.w;
   }
   return {on_clock, on_pmos, width};
-}
-
-// Columns of one tier of a stack, with its own breaks
-Row build_tier(const RowProblem& p, const std::vector<Unit>& units, const std::vector<char>& broken, const Grid& grid) {
-  Row row;
-  auto add = [&](ColumnKind kind, const std::string& net, int finger, Coord w) {
-    Column c;
-    c.kind = kind;
-    c.net = net;
-    c.finger = finger;
-    c.w = w;
-    row.columns.push_back(c);
-  };
-  for (size_t k = 0; k < units.size(); ++k) {
-    Finger f = p.fingers[size_t(units[k].finger)];
-    if (units[k].flip) std::swap(f.left, f.right);
-    int gate_columns = p.gate_columns[size_t(units[k].finger)];
-    if (k == 0 || broken[k]) {
-      if (k > 0) {
-        ++row.breaks;
-        for (int e = 1; e < grid.break_columns; ++e) add(ColumnKind::Empty, "", -1, 0);
-      }
-      add(ColumnKind::Diffusion, f.left, -1, f.w);
-    } else {
-      row.columns.back().w = std::max(row.columns.back().w, f.w);
-    }
-    int index = int(row.fingers.size());
-    row.fingers.push_back(f);
-    for (int e = 1; e < gate_columns; ++e) add(ColumnKind::Diffusion, "", -1, f.w);
-    add(ColumnKind::Gate, f.gate, index, f.w);
-    for (int e = 1; e < gate_columns; ++e) add(ColumnKind::Diffusion, "", -1, f.w);
-    add(ColumnKind::Diffusion, f.right, -1, f.w);
-  }
-  return row;
 }
 
 // A piece of the nMOS band: a stack, or a chain in the lower tier alone
@@ -615,22 +583,6 @@ void choose_contacts(Placement& pl, const CellSpec& spec, const Rules& rules) {
   }
 }
 
-// Sum over nets of the columns between a net's first and last use, over all three rows
-long tier_wiring(const Placement& pl) {
-  std::map<std::string, std::pair<int, int>> span;
-  for (const Row* row : {&pl.nmos, &pl.upper, &pl.pmos})
-    for (int c = 0; c < int(row->columns.size()); ++c) {
-      const auto& net = row->columns[size_t(c)].net;
-      if (net.empty()) continue;
-      auto it = span.find(net);
-      if (it == span.end()) span[net] = {c, c};
-      else it->second = {std::min(it->second.first, c), std::max(it->second.second, c)};
-    }
-  long total = 0;
-  for (const auto& [net, s] : span) total += s.second - s.first;
-  return total;
-}
-
 // pMOS gates keep clear of upper-tier gates whose poly runs up to the gap
 bool clear_of_pmos(const Placement& pl, const Grid& grid) {
   for (int c = 0; c < pl.columns; ++c) {
@@ -666,8 +618,8 @@ std::vector<Placement> arrange(const CellSpec& spec, const Rules& rules, const R
   std::vector<Piece> pieces;
   for (const auto& s : stacks) {
     Piece piece;
-    piece.lower = build_tier(n, s.lower, s.broken, grid);
-    piece.upper = build_tier(n, s.upper, s.broken, grid);
+    piece.lower = build_row(n, s.lower, grid, 0, 0, &s.broken);
+    piece.upper = build_row(n, s.upper, grid, 0, 0, &s.broken);
     piece.stacked = true;
     pieces.push_back(piece);
   }
@@ -750,7 +702,7 @@ std::vector<Placement> arrange(const CellSpec& spec, const Rules& rules, const R
             pl.aligned += top.kind == ColumnKind::Gate && top.net == pc.net;
             cand.covered += top.kind == ColumnKind::Gate && top.net != pc.net && &top == &pl.upper.columns[size_t(c)];
           }
-          pl.wiring = tier_wiring(pl);
+          pl.wiring = wiring_of(pl);
           candidates.push_back(cand);
         }
       }
@@ -829,6 +781,7 @@ std::vector<Placement> place_tiered(const CellSpec& spec, const Rules& rules) {
   }
   if (!clock.empty()) pmos_nets.insert(clock);
   Coord room = (cr.nband1 - cr.nband0) - rules.rule("Act.b");
+  const size_t states = size_t(rules.generator_int("tier_states"));
 
   // Stacks by rule: parts whose gates can pair up share poly, then parts that split into two chains
   // between the same two nets stack
@@ -848,7 +801,7 @@ std::vector<Placement> place_tiered(const CellSpec& spec, const Rules& rules) {
   for (int i = 0; i < parts; ++i) {
     std::uint64_t set = n.part_mask[size_t(i)];
     if (taken & set || !even_gates(set)) continue;
-    auto found = TwoChains(n, set, true, room).solve(1);
+    auto found = TwoChains(n, set, true, room, states).solve(1);
     if (found.empty()) continue;
     stacks.push_back(orient(found.front()));
     taken |= set;
@@ -857,7 +810,7 @@ std::vector<Placement> place_tiered(const CellSpec& spec, const Rules& rules) {
     for (int j = i + 1; j < parts; ++j) {
       std::uint64_t set = n.part_mask[size_t(i)] | n.part_mask[size_t(j)];
       if (taken & set || !even_gates(set)) continue;
-      auto found = TwoChains(n, set, true, room).solve(1);
+      auto found = TwoChains(n, set, true, room, states).solve(1);
       if (found.empty()) continue;
       stacks.push_back(orient(found.front()));
       taken |= set;
@@ -865,7 +818,7 @@ std::vector<Placement> place_tiered(const CellSpec& spec, const Rules& rules) {
   for (int i = 0; i < parts; ++i) {
     std::uint64_t set = n.part_mask[size_t(i)];
     if (taken & set) continue;
-    auto found = TwoChains(n, set, false, room).solve(64);
+    auto found = TwoChains(n, set, false, room, states).solve(64);
     if (found.empty()) continue;
     Stack best = orient(found.front());
     for (const auto& s : found) {

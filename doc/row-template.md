@@ -28,7 +28,7 @@ and [LR] is the kit's "SG13G2 Layout Rules" (Rev. 0.4).
 | Metal1 track pitch | 0.42 | Metal1 routing pitch. Wires of 0.16 (M1.a, [LR §5.16]) keep 0.18 (M1.b, [LR §5.16]), and Via1 pads keep 0.22 (V1.b, [LR §5.19]). |
 | Metal2 track pitch | 0.48 | Metal2 routing pitch of the kit's technology LEF. |
 | First Metal2 track | 0.24 | Half a pitch, so that tracks sit in the middle of each site. |
-| Cell Metal2 rows | every track | Cell Metal2 may take every Metal1 track. Wires a track apart keep 0.21 (M2.b, [LR §5.17]), and a Via1 pad with its 0.05 (M2.c1, [LR §5.17]) end caps claims the tracks beside it. |
+| Cell Metal2 rows | every 2 tracks | Cell Metal2 uses every second Metal1 track, so that Via1 pads with their 0.05 (M2.c1, [LR §5.17]) end caps keep 0.21 (M2.b, [LR §5.17]). |
 | TAP width | 3 sites | Three sites hold both ties. |
 | Tie Activ | 0.48 x 0.30 | One site wide, on a site, with one contact and 0.05 (Cnt.c, [LR §8.1.2]) enclosure. TAPs in rows that share a rail sit a whole number of sites apart, so their ties coincide, abut or keep at least one site. A 0.90 wide tie left gaps under 0.21 (Act.b, [LR §5.5]) and contacts that merged into bars. |
 | Least tie inset | 0.27 | Least distance from a tie to the TAP's side, 0.27 (TGO.a, [LR §5.7]), so that the ThickGateOx of a TAP at a row end reaches far enough past the tie. The one-site tie of a three-site TAP sits 0.48 from each side. |

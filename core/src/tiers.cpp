@@ -32,12 +32,12 @@ class TwoChains {
   std::vector<Stack> solve(size_t limit) {
     const int count = __builtin_popcountll(set_);
     if (count < 2 || count % 2) return {};
-    int best = rest(0, -1, -1, -1);
+    int best = rest(0, -1, -1);
     if (best >= kNone || memo_.size() > states_) return {};
     std::vector<Stack> out;
     Stack path;
     path.shared = shared_;
-    collect(0, -1, -1, -1, best, path, out, limit);
+    collect(0, -1, -1, best, path, out, limit);
     return out;
   }
 
@@ -48,7 +48,7 @@ class TwoChains {
   bool shared_;
   Coord room_;  // band height less the least gap between the tiers
   size_t states_;  // the search gives up, and the set stays in one row, past this many states
-  std::map<std::tuple<std::uint64_t, int, int, int>, int> memo_;
+  std::map<std::tuple<std::uint64_t, int, int>, int> memo_;
 
   struct Step {
     int a, b;
@@ -86,35 +86,33 @@ class TwoChains {
   int to(int f, bool flip) const { return flip ? p_.left[size_t(f)] : p_.right[size_t(f)]; }
 
   // Breaks a step costs, or kNone when it may not follow
-  int cost(const Step& s, int end_a, int end_b, int start) const {
+  int cost(const Step& s, int end_a, int end_b) const {
     if (end_a < 0) return shared_ || from(s.a, s.flip_a) == from(s.b, s.flip_b) ? 0 : kNone;
     bool joined = from(s.a, s.flip_a) == end_a && from(s.b, s.flip_b) == end_b;
     if (joined) return 0;
-    (void)start;
     return shared_ ? 1 : kNone;
   }
 
   // Fewest breaks that finish the set from this state
-  int rest(std::uint64_t used, int end_a, int end_b, int start) {
+  int rest(std::uint64_t used, int end_a, int end_b) {
     if (used == set_) return shared_ || end_a == end_b ? 0 : kNone;
-    auto key = std::make_tuple(used, end_a, end_b, start);
+    auto key = std::make_tuple(used, end_a, end_b);
     auto it = memo_.find(key);
     if (it != memo_.end()) return it->second;
     if (memo_.size() > states_) return kNone;
     int best = kNone;
     steps(used, [&](const Step& s) {
-      int c = cost(s, end_a, end_b, start);
+      int c = cost(s, end_a, end_b);
       if (c >= kNone) return;
       std::uint64_t next = used | (std::uint64_t(1) << s.a) | (std::uint64_t(1) << s.b);
-      int r = rest(next, to(s.a, s.flip_a), to(s.b, s.flip_b), start < 0 ? from(s.a, s.flip_a) : start);
+      int r = rest(next, to(s.a, s.flip_a), to(s.b, s.flip_b));
       best = std::min(best, c + r);
     });
     memo_[key] = best;
     return best;
   }
 
-  void collect(std::uint64_t used, int end_a, int end_b, int start, int budget, Stack& path, std::vector<Stack>& out,
-               size_t limit) {
+  void collect(std::uint64_t used, int end_a, int end_b, int budget, Stack& path, std::vector<Stack>& out, size_t limit) {
     if (out.size() >= limit) return;
     if (used == set_) {
       out.push_back(path);
@@ -122,16 +120,15 @@ class TwoChains {
     }
     steps(used, [&](const Step& s) {
       if (out.size() >= limit) return;
-      int c = cost(s, end_a, end_b, start);
+      int c = cost(s, end_a, end_b);
       if (c >= kNone || c > budget) return;
       std::uint64_t next = used | (std::uint64_t(1) << s.a) | (std::uint64_t(1) << s.b);
-      int first = start < 0 ? from(s.a, s.flip_a) : start;
-      int r = rest(next, to(s.a, s.flip_a), to(s.b, s.flip_b), first);
+      int r = rest(next, to(s.a, s.flip_a), to(s.b, s.flip_b));
       if (c + r != budget) return;
       path.lower.push_back({s.a, s.flip_a});
       path.upper.push_back({s.b, s.flip_b});
       path.broken.push_back(char(c));
-      collect(next, to(s.a, s.flip_a), to(s.b, s.flip_b), first, budget - c, path, out, limit);
+      collect(next, to(s.a, s.flip_a), to(s.b, s.flip_b), budget - c, path, out, limit);
       path.lower.pop_back();
       path.upper.pop_back();
       path.broken.pop_back();
@@ -178,7 +175,7 @@ void append(Row& into, const Row& from, int offset) {
 
 // Rule values of the gate contacts
 struct ContactRules {
-  Coord ca, cc, pad, edge, reach, gat_c, m1c, m1c1, gy, h, tie, keep;
+  Coord ca, cc, pad, edge, reach, gat_c, m1c, m1c1, gy, h, tie;
   Coord nband0, nband1, pband0, pband1;
 
   explicit ContactRules(const Rules& rules) {
@@ -193,7 +190,6 @@ struct ContactRules {
     gy = rules.length("gate_contact_y");
     h = rules.length("height");
     tie = rules.lengths("tie_size").at(1) / 2;
-    keep = reach;
     std::tie(nband0, nband1) = rules.range("nmos_band");
     std::tie(pband0, pband1) = rules.range("pmos_band");
   }
@@ -282,7 +278,7 @@ void TierDrawing::contact(Coord x, Coord cy, const std::string& net, int row, in
 // Contact under a rail with its Metal1 tab into the rail
 void TierDrawing::rail_contact(Coord x, bool top, const std::string& net, int row, int column) {
   Coord ca = cr_.ca;
-  Coord cy = top ? cr_.h - cr_.tie - cr_.keep : cr_.tie + cr_.keep;
+  Coord cy = top ? cr_.h - cr_.tie - cr_.reach : cr_.tie + cr_.reach;
   add("Cont", {x - ca / 2, cy - ca / 2, x + ca / 2, cy + ca / 2}, net, row, column, true);
   add("GatPoly", {x - cr_.pad, cy - cr_.pad, x + cr_.pad, cy + cr_.pad}, net, row, column, false, true);
   Box tab = top ? Box{x - ca / 2 - cr_.m1c, cy - ca / 2 - cr_.m1c1, x + ca / 2 + cr_.m1c, cr_.h}
@@ -351,7 +347,7 @@ std::vector<Drawn> TierDrawing::draw() {
         bool stripe = up.kind == ColumnKind::Gate && up.contact == GateContact::Shared;
         Coord top = stripe ? span(1, up).second + cr_.gat_c : 0;
         if (col.contact == GateContact::Rail) {
-          Coord cy = cr_.h - cr_.tie - cr_.keep;
+          Coord cy = cr_.h - cr_.tie - cr_.reach;
           add("GatPoly", {x - hl, y0 - cr_.gat_c, x + hl, cy + cr_.pad}, net, stripe ? 3 : 0, c);
           rail_contact(x, true, net, stripe ? 3 : 0, c);
         } else if (col.contact == GateContact::Above) {
@@ -375,7 +371,7 @@ std::vector<Drawn> TierDrawing::draw() {
             break;
           }
           case GateContact::Rail: {
-            Coord cy = cr_.h - cr_.tie - cr_.keep;
+            Coord cy = cr_.h - cr_.tie - cr_.reach;
             add("GatPoly", {x - hl, y0 - cr_.gat_c, x + hl, cy + cr_.pad}, net, 1, c);
             rail_contact(x, true, net, 2, c);
             break;
@@ -398,7 +394,7 @@ std::vector<Drawn> TierDrawing::draw() {
             break;
           }
           case GateContact::Rail: {
-            Coord cy = cr_.tie + cr_.keep;
+            Coord cy = cr_.tie + cr_.reach;
             add("GatPoly", {x - hl, cy - cr_.pad, x + hl, y1 + cr_.gat_c}, net, 2, c);
             rail_contact(x, false, net, 2, c);
             break;

@@ -86,7 +86,7 @@ A row is closed only when its covering test or run exists and passes in CI. Unti
      - low
      - Exact search up to 14 devices a row and a deterministic heuristic above.
      - The placer tests in ``core/tests`` (14 fingers searched exactly, 15 by the heuristic). ``make bench``, which reports instruction counts under callgrind.
-     - Open in part. The search bound is covered, now on the longer row of the joint search (row C4). ``make bench`` counts the CPAL buffer probe at ``n5_w`` = 4.0 and the AO21 probe at 1.0 as well. In ``make bench`` on the last commit of the change that closed C4 they took 172 and 526 million instructions, most of it in routing (callgrind), while the plan allows a PCell 50 ms. The count on CPAL_AO21 itself, at the widths the plan names, stays on the pending list until that cell exists (step 10).
+     - Open in part. The search bound is covered, now on the longer row of the joint search (row C4). ``make bench`` counts the CPAL buffer probe at ``n5_w`` = 4.0 and the AO21 probe at 1.0 as well. In ``make bench`` on the change that brought two tiers, the buffer probe in two tiers took 210 million instructions and the AO21 probe 945, 1303 and 1168 million at ``n5_w`` = 1.0, 2.33 and 4.0, while the plan allows a PCell 50 ms. The AO21 probe pays for eight placements in two tiers that do not route (row T2) before one in one row does, and the router's own work fell to under half in the same change. The count on CPAL_AO21 itself, at the widths the plan names, stays on the pending list until that cell exists (step 10).
    * - DR14
      - Tier gaps cannot be met with contacts on the track grid. N7's contact under a 1.0 um N5 must lie between y 1.30 and 1.40, and no Metal1 track does.
      - medium

@@ -487,10 +487,6 @@ void Builder::finish() {
           gap_squared(pad, r.box) < double(rules.rule("M1.b")) * double(rules.rule("M1.b")))
         throw Error("pin " + strap_net + " has metal too near a landing on its strap");
 
-  // Every signal pin keeps two access points that the block router can land on
-  for (const auto& pin : spec.pins)
-    if (pin.use == "signal" && free_access_points(out, pin.name, rules) < 2)
-      throw Error("pin " + pin.name + " keeps fewer than two free access points");
 
   // Join straight runs of one net into single rectangles; Metal1 inside a port joins only Metal1 inside a port,
   // so that the LEF keeps the port clear of its own net's obstructions
@@ -521,9 +517,11 @@ void Builder::finish() {
     merged.insert(merged.end(), group.begin(), group.end());
   }
   out.rects = merged;
+
+  // Every signal pin keeps two access points that the block router can land on, judged on the shapes written
   for (const auto& pin : spec.pins)
     if (pin.use == "signal" && free_access_points(out, pin.name, rules) < 2)
-      throw Error("pin " + pin.name + " keeps fewer than two free access points once its runs are joined");
+      throw Error("pin " + pin.name + " keeps fewer than two free access points");
 
   // Fixed order, so that equal input gives equal bytes
   std::stable_sort(out.rects.begin(), out.rects.end(), [](const Rect& a, const Rect& c) {

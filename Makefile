@@ -34,7 +34,7 @@ BENCH_SOURCES := cells/INV_X1/INV_X1.cell cells/TAP/TAP.cell \
 # Probes counted at several n5_w, as source:value
 BENCH_SWEEPS := tests/cases/probes/PROBE_CPAL_AO21.cell:1.0 tests/cases/probes/PROBE_CPAL_AO21.cell:2.33 \
   tests/cases/probes/PROBE_CPAL_AO21.cell:4.0
-PHASES := install core cells views block unit signoff probes-signoff
+PHASES := install core cells views block unit signoff probes-signoff variants-signoff
 
 .PHONY: all install core cells lef views test unit signoff bench clean
 
@@ -71,8 +71,11 @@ install:
 	    $(PYTHON_EXE) -m pip install -q --disable-pip-version-check $$package; }; \
 	done
 
-# Configure once, then build
+# Configure once, then build. A copy of the tree (a fault's) carries a cache made
+# for another folder, which CMake refuses, so the copy configures afresh.
 core: install
+	@[ ! -f build/core/CMakeCache.txt ] || grep -qxF "CMAKE_CACHEFILE_DIR:INTERNAL=$(CURDIR)/build/core" build/core/CMakeCache.txt \
+	  || { echo "core: build/core was configured in another folder, configuring again"; rm -rf build/core; }
 	@[ -f build/core/CMakeCache.txt ] || cmake -S . -B build/core -DCMAKE_BUILD_TYPE=Release
 	cmake --build build/core -j $(JOBS)
 
@@ -101,6 +104,7 @@ include char/char.mk
 include scripts/views.mk
 include block/block.mk
 include scripts/probes.mk
+include scripts/variants.mk
 
 # Every view that is built from the layouts, into build/
 views: cells extract liberty verilog-built datasheets-built

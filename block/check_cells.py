@@ -34,6 +34,21 @@ def library_cells(config_path):
     return cells
 
 
+def pending_uses(config_path):
+    """Library cells whose use in the block stands on the pending list beside the configuration."""
+    path = Path(config_path)
+    pending = path.parent / "pending"
+    if not pending.is_file():
+        raise CheckError(f"{pending} is missing")
+    prefix = f"{path.stem}:routed:uses/"
+    found = set()
+    for line in pending.read_text().splitlines():
+        words = line.split()
+        if words and not words[0].startswith("#") and words[0].startswith(prefix):
+            found.add(words[0][len(prefix):])
+    return found
+
+
 def netlist_cells(netlist_path):
     """Count the instances of each master in a flat structural netlist."""
     path = Path(netlist_path)
@@ -70,11 +85,11 @@ def netlist_cells(netlist_path):
     return name, counts
 
 
-def problems(cells, counts):
-    """What keeps the netlist from being a block of every row cell and nothing else."""
+def problems(cells, counts, pending=frozenset()):
+    """What keeps the netlist from being a block of every row cell and nothing else, less the pending cells."""
     found = []
     for cell in cells:
-        if counts.get(cell, 0) == 0:
+        if counts.get(cell, 0) == 0 and cell not in pending:
             found.append(f"no instance of {cell}")
     for master in sorted(counts):
         if master.startswith(KIT_PREFIX):
@@ -91,6 +106,7 @@ def main(argv):
     config_path, netlist_path = argv[1], argv[2]
     try:
         cells = library_cells(config_path)
+        pending = pending_uses(config_path)
         name, counts = netlist_cells(netlist_path)
     except CheckError as error:
         print(f"check_cells: FAIL: {error}")
@@ -98,12 +114,17 @@ def main(argv):
 
     print(f"check_cells: {name} in {netlist_path}: {sum(counts.values())} instances")
     print("check_cells: " + ", ".join(f"{master} {counts[master]}" for master in sorted(counts)))
-    found = problems(cells, counts)
+    found = problems(cells, counts, pending)
     for problem in found:
         print(f"check_cells: FAIL: {problem}")
     if found:
         return 1
-    print(f"check_cells: pass, all {len(cells)} library cells and no kit cell")
+    absent = [cell for cell in cells if counts.get(cell, 0) == 0]
+    for cell in absent:
+        print(f"check_cells: PENDING: no instance of {cell}, listed as {Path(config_path).stem}:routed:uses/{cell}")
+    used = len(cells) - len(absent)
+    print(f"check_cells: pass, {used} of {len(cells)} library cells, the rest pending, and no kit cell" if absent
+          else f"check_cells: pass, all {len(cells)} library cells and no kit cell")
     return 0
 
 

@@ -54,7 +54,21 @@ def liberty_command(args):
     if unknown := [name for name in named if name not in every or not (root / args.sources / name / f"{name}.cell").is_file()]:
         raise CharError(f"cell {unknown[0]} does not exist (no {args.sources}/{unknown[0]}/{unknown[0]}.cell among the cells {' '.join(every)})")
     named = list(dict.fromkeys(named))
-    kept = [name for name in every if name not in named]
+
+    # Leave out CPAL cells while their Liberty stands on the pending list
+    deferred = []
+    for name in every:
+        if config.read_cell(root / args.sources / name / f"{name}.cell").kind != "cpal":
+            continue
+        row = f"plan:view:{name}/liberty"
+        if row not in config.pending_rows(root / args.pending):
+            raise CharError(f"cell {name}: kind 'cpal' is not characterised yet, and {args.pending} has no row {row}")
+        deferred.append(name)
+        print(f"liberty: {name} left out, its Liberty is pending ({row})", flush=True)
+    named = [name for name in named if name not in deferred]
+    kept = [name for name in every if name not in named and name not in deferred]
+    if not named and not kept:
+        raise CharError("no cell is left to characterise")
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise CharError("PDK_ROOT is unset")
@@ -135,6 +149,7 @@ def main(argv=None):
     command.add_argument("--netlists", default="build/extracted")
     command.add_argument("--lef", default="build/lef")
     command.add_argument("--sources", default="cells")
+    command.add_argument("--pending", default="signoff/pending", help="open items; a CPAL cell is left out only under its row")
     command.add_argument("--templates", default="char/templates.toml")
     command.add_argument("--prefix", default="oxtrel", help="library names are PREFIX_CORNER_VDD_TEMP")
     command.add_argument("--root", default=".")

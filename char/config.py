@@ -247,6 +247,14 @@ def read_cell(path):
     return cell
 
 
+def pending_rows(path):
+    """The keys of the open items, the first word of each row."""
+    path = Path(path)
+    if not path.is_file():
+        raise CharError(f"{path}: no such file (the list of open items)")
+    return {line.split()[0] for line in path.read_text().splitlines() if line.strip() and not line.lstrip().startswith("#")}
+
+
 def lef_area(path, name):
     """Width times height of the macro's SIZE, in um2."""
     path = Path(path)

@@ -28,7 +28,14 @@ def library_cells():
 def judge(netlist):
     """Problems that check_cells finds in a netlist, against the library of the sign-off configuration."""
     _, counts = check_cells.netlist_cells(netlist)
-    return check_cells.problems(check_cells.library_cells(CONFIG), counts)
+    return check_cells.problems(check_cells.library_cells(CONFIG), counts, check_cells.pending_uses(CONFIG))
+
+
+def row_cells():
+    """Every library cell, those whose place in the block is pending marked as a listed miss."""
+    pending = check_cells.pending_uses(CONFIG)
+    return [pytest.param(cell, marks=pytest.mark.xfail(reason=f"oxtrel:routed:uses/{cell} is pending", strict=True))
+            if cell in pending else cell for cell in library_cells()]
 
 
 def routed_netlist():
@@ -37,13 +44,16 @@ def routed_netlist():
     return NETLIST
 
 
-def test_routed_block_holds_every_row_cell():
+@pytest.mark.parametrize("cell", row_cells())
+def test_routed_block_holds_every_row_cell(cell):
     netlist = routed_netlist()
     _, counts = check_cells.netlist_cells(netlist)
-    print("routed netlist: " + ", ".join(f"{cell} {counts[cell]}" for cell in sorted(counts)))
-    for cell in library_cells():
-        assert counts.get(cell, 0) > 0, f"no {cell} in {netlist}"
-    assert judge(netlist) == []
+    print(f"routed netlist: {counts.get(cell, 0)} of {cell}")
+    assert counts.get(cell, 0) > 0, f"no {cell} in {netlist}"
+
+
+def test_routed_block_has_no_problem():
+    assert judge(routed_netlist()) == []
 
 
 def test_routed_block_outputs_are_where_signoff_looks():
@@ -55,7 +65,7 @@ def test_routed_block_outputs_are_where_signoff_looks():
         assert path.is_file() and path.stat().st_size > 0, f"{path} is missing or empty: run make block first"
 
 
-@pytest.mark.parametrize("cell", library_cells())
+@pytest.mark.parametrize("cell", row_cells())
 def test_routed_netlist_without_one_cell_fails(cell, tmp_path):
     text, removed = re.subn(rf"^\s*{re.escape(cell)}\s[^;]*;\n", "", routed_netlist().read_text(), flags=re.MULTILINE)
     assert removed > 0, f"no instance of {cell} to remove"
@@ -143,3 +153,22 @@ def test_command_exit_codes():
         print(f"check_cells {case}: exit {result.returncode}")
         assert result.returncode == expected, result.stdout + result.stderr
         assert ("FAIL" in result.stdout) == (expected != 0)
+
+
+def test_pending_cell_may_be_absent_and_only_it(tmp_path):
+    config = tmp_path / "lib.toml"
+    config.write_text('[library]\ncells = ["INV_X1", "CPAL_BUF"]\n')
+    (tmp_path / "pending").write_text("# open\nlib:routed:uses/CPAL_BUF  not in the block yet\n"
+                                      "other:routed:uses/INV_X1  another configuration's row\n")
+    pending = check_cells.pending_uses(config)
+    print(f"pending uses: {sorted(pending)}")
+    assert pending == {"CPAL_BUF"}
+    assert check_cells.problems(["INV_X1", "CPAL_BUF"], {"INV_X1": 1}, pending) == []
+    assert check_cells.problems(["INV_X1", "CPAL_BUF"], {"CPAL_BUF": 1}, pending) == ["no instance of INV_X1"]
+
+
+def test_missing_pending_list_fails(tmp_path):
+    config = tmp_path / "lib.toml"
+    config.write_text('[library]\ncells = ["INV_X1"]\n')
+    with pytest.raises(check_cells.CheckError, match="pending is missing"):
+        check_cells.pending_uses(config)

@@ -145,3 +145,31 @@ def test_a_changed_template_refuses_to_keep_old_groups(project):
     done = characterise(project, cells="INV_X1")
     assert done.returncode == 1
     assert "header differs" in done.stderr
+
+
+def add_cpal_cell(project, pending):
+    (project / "cells" / "CPAL_BUF").mkdir(parents=True)
+    shutil.copy(ROOT / "cells" / "CPAL_BUF" / "CPAL_BUF.cell", project / "cells" / "CPAL_BUF")
+    if pending is not None:
+        (project / "signoff" / "pending").write_text(pending)
+
+
+def test_a_cpal_cell_is_left_out_only_under_its_pending_row(project):
+    add_cpal_cell(project, "# Open items\nplan:view:CPAL_BUF/liberty  not built yet\n")
+    done = characterise(project, "--all", f"{ALL} CPAL_BUF")
+    print(done.stdout)
+    assert done.returncode == 0, done.stderr
+    assert "CPAL_BUF left out, its Liberty is pending (plan:view:CPAL_BUF/liberty)" in done.stdout
+    for text in written(project).values():
+        assert "cell (INV_X1)" in text and "CPAL_BUF" not in text
+
+
+@pytest.mark.parametrize("pending", ["# Open items\nplan:view:CPAL_BUF/verilog  not built yet\n",
+                                     "# plan:view:CPAL_BUF/liberty  a comment, not a row\n", None])
+def test_a_cpal_cell_without_its_pending_row_fails(project, pending):
+    add_cpal_cell(project, pending)
+    done = characterise(project, "--all", f"{ALL} CPAL_BUF")
+    print(done.stderr)
+    assert done.returncode == 1
+    assert "plan:view:CPAL_BUF/liberty" in done.stderr or "signoff/pending: no such file" in done.stderr
+    assert written(project) == {}

@@ -17,6 +17,10 @@ const PinSpec* CellSpec::pin(const std::string& name) const {
   return nullptr;
 }
 
+bool CellSpec::is_labelled(const std::string& net) const {
+  return std::find(labelled.begin(), labelled.end(), net) != labelled.end();
+}
+
 std::string CellSpec::power_net() const {
   for (const auto& p : pins)
     if (p.use == "power") return p.name;

@@ -602,7 +602,7 @@ std::vector<Placement> place_one_row(const CellSpec& spec, const Rules& rules) {
     for (Row* row : {&pl.nmos, &pl.pmos})
       for (auto& c : row->columns)
         if (c.kind == ColumnKind::Diffusion && !c.net.empty())
-          c.contacted = spec.pin(c.net) != nullptr || uses[c.net] > 1;
+          c.contacted = spec.pin(c.net) != nullptr || spec.is_labelled(c.net) || uses[c.net] > 1;
     out.push_back(pl);
   }
   return out;

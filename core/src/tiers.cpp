@@ -723,7 +723,8 @@ std::vector<Placement> arrange(const CellSpec& spec, const Rules& rules, const R
         if (!c.net.empty()) ++uses[c.net];
     for (Row* row : {&pl.nmos, &pl.upper, &pl.pmos})
       for (auto& c : row->columns)
-        if (c.kind == ColumnKind::Diffusion && !c.net.empty()) c.contacted = spec.pin(c.net) != nullptr || uses[c.net] > 1;
+        if (c.kind == ColumnKind::Diffusion && !c.net.empty())
+          c.contacted = spec.pin(c.net) != nullptr || spec.is_labelled(c.net) || uses[c.net] > 1;
     choose_contacts(pl, spec, rules);
     if (!clear_of_pmos(pl, grid)) continue;
     if (!settle_upper(pl, cand.piece_of, cand.pieces, spec, rules)) continue;

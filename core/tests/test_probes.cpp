@@ -232,3 +232,17 @@ TEST_CASE("a pMOS row with more orderings than are tried still lines up with the
   CHECK(pl.aligned == 6);
   CHECK_FALSE(pl.pmos.exact);
 }
+
+TEST_CASE("a labelled net on one diffusion alone is contacted and labelled") {
+  auto rules = project_rules();
+
+  // N5's gate on VSS leaves X on N9's drain alone, as the cut-N5 fault does
+  auto text = read_text(root_path("cells/CPAL_BUF/CPAL_BUF.cell"));
+  text = replaced(text, "drain = \"Y\"\ngate = \"X\"", "drain = \"Y\"\ngate = \"VSS\"");
+  auto shapes = oxtrel::generate(oxtrel::parse_cell(text, "cut.cell", rules), rules);
+  bool labelled = std::any_of(shapes.labels.begin(), shapes.labels.end(), [](const auto& l) { return l.text == "X"; });
+  bool metal = std::any_of(shapes.rects.begin(), shapes.rects.end(),
+                           [](const auto& r) { return r.layer == "Metal1" && r.net == "X"; });
+  CHECK(labelled);
+  CHECK(metal);
+}

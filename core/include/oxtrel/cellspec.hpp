@@ -37,6 +37,7 @@ struct CellSpec {
   std::vector<ParameterSpec> parameters;
 
   const PinSpec* pin(const std::string& name) const;
+  bool is_labelled(const std::string& net) const;
   std::string power_net() const;
   std::string ground_net() const;
 };

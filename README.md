@@ -23,7 +23,7 @@ Both read three variables from the environment and stop with a message naming an
 
 The packages come from Debian (libtomlplusplus-dev, catch2, valgrind, cmake, g++, pkg-config, and ngspice, iverilog, magic, yosys or klayout where that command is not on `PATH`) and from PyPI (pytest, installed into `$PYTHON_EXE`). OpenROAD, OpenROAD-flow-scripts and `signoff` are served by no registry, so they must already be on the machine, and `make` stops naming any that is missing. Both targets install only what is missing, so you can run them again at any time.
 
-`make test` passes only when every unit test passes, the last line of the sign-off is `SIGNOFF PASS` or `SIGNOFF OPEN`, and the probes' sign-off ends in `SIGNOFF PARTIAL` with exit status 0. The output of the sign-off is kept in `build/signoff.out`, and its reports in `build/signoff/oxtrel/`.
+`make test` passes only when every unit test passes, the last line of the sign-off is `SIGNOFF PASS` or `SIGNOFF OPEN`, and the probes' sign-off ends in `SIGNOFF PARTIAL` with exit status 0. It also generates CPAL_BUF at seven widths of `n5_w` and runs the sign-off's drc and lvs on these variants, which must likewise end in `SIGNOFF PARTIAL` with exit status 0. The output of the sign-off is kept in `build/signoff.out`, and its reports in `build/signoff/oxtrel/`.
 
 ## Sign-off
 
@@ -47,6 +47,8 @@ The probe cells in `tests/cases/probes/` are test inputs for the core, not libra
 | `make block` | places and routes the block of every row cell into `build/block/`; `block/README.md` describes the flow |
 | `make probes` | generates every probe cell of `tests/cases/probes/` into `build/probes/` |
 | `make probes-signoff` | does `make probes` and runs the sign-off's drawn checks on the probes |
+| `make variants` | writes CPAL_BUF with `n5_w` at 0.30, 0.50, 1.10, 1.105, 2.33, 2.335 and 4.0 as the cells `CPAL_BUF_W0P30` to `CPAL_BUF_W4P00`, with their schematics, and generates them into `build/variants/` |
+| `make variants-signoff` | does `make variants` and runs the sign-off's drc and lvs on the variants (`signoff/variants.toml`) |
 | `make bench` | runs the generation of INV_X1, TAP and the CPAL buffer probe at `n5_w` = 4.0 and the AO21 probe under callgrind, and prints the instruction count (Ir) of each |
 | `make clean` | removes `build/` |
 
@@ -75,8 +77,8 @@ CI runs `.ci/run`, which calls `make test` with an empty `HOME` and prints the t
 | `char/` | the characteriser and its fixed index values, `templates.toml` |
 | `block/` | the block flow: the platform overlay, the netlist of every row cell and its constraints |
 | `benches/` | ngspice decks: the inverter sizing bench and the probes of the review |
-| `scripts/` | the row-template document, the specify writer, the datasheet writer and the probes' make fragment |
-| `signoff/` | `oxtrel.toml`, `oxtrel.limits.toml` (locked), `probes.toml` for the probe cells, and `pending` |
+| `scripts/` | the row-template document, the specify writer, the datasheet writer, the variant writer and the make fragments of the probes and the variants |
+| `signoff/` | `oxtrel.toml`, `oxtrel.limits.toml` (locked), `probes.toml` for the probe cells, `variants.toml` for the CPAL_BUF width variants, and `pending` |
 | `tests/` | pytest tests, with `cases/` for inputs the project writes (among them the probe cells in `cases/probes/`) |
 | `doc/` | the row template, the cell datasheets in `cells/` and the design review |
 

@@ -36,7 +36,7 @@ BENCH_SWEEPS := tests/cases/probes/PROBE_CPAL_AO21.cell:1.0 tests/cases/probes/P
   tests/cases/probes/PROBE_CPAL_AO21.cell:4.0
 PHASES := install core cells views block unit signoff probes-signoff variants-signoff
 
-.PHONY: all install core cells lef views test unit signoff bench clean
+.PHONY: all install configure command core cells lef views test unit signoff bench clean
 
 all: install core cells
 
@@ -73,14 +73,20 @@ install:
 
 # Configure once, then build. A copy of the tree (a fault's) carries a cache made
 # for another folder, which CMake refuses, so the copy configures afresh.
-core: install
+configure: install
 	@[ ! -f build/core/CMakeCache.txt ] || grep -qxF "CMAKE_CACHEFILE_DIR:INTERNAL=$(CURDIR)/build/core" build/core/CMakeCache.txt \
 	  || { echo "core: build/core was configured in another folder, configuring again"; rm -rf build/core; }
 	@[ -f build/core/CMakeCache.txt ] || cmake -S . -B build/core -DCMAKE_BUILD_TYPE=Release
+
+# The command alone, which is all that generating cells needs
+command: configure
+	cmake --build build/core -j $(JOBS) --target oxtrel_cli
+
+core: configure
 	cmake --build build/core -j $(JOBS)
 
 # Generate every cell and the site from a clean folder
-cells: core
+cells: command
 	@[ -n "$(ALL_CELLS)" ] || { echo "cells: no cells/NAME/NAME.cell found"; exit 1; }
 	@rm -rf build/gds build/lef
 	@mkdir -p build/gds build/lef

@@ -20,13 +20,13 @@ A row is closed only when its covering test or run exists and passes in CI. Unti
      - high
      - The internal nodes are ``X`` (gate of N5) and ``X_N`` (gate of N6). The cell-source reader refuses an internal net or label that reuses a pin name.
      - The cell-source reader's test in ``core/tests``. LVS of CPAL_BUF and the spec rows of the chain bench.
-     - Open in part. The reader's rule is in place. LVS and the chain rows stay on the pending list until CPAL_BUF and the chain bench exist (step 3, issue 4).
+     - Closed. CPAL_BUF names its internal nodes X, X_N, XI and XIN and labels all four. signoff's lvs matches it to its schematic, and the chain bench probes stage 2's X and X_N by name. The fault ``cut_n5_gate_lvs`` shows that LVS sees N5's gate leave X.
    * - DR2
      - Full swing was judged on the high rail only. The idle rail crosses 5 % of VDD at 586 MHz (typ) and 336 MHz (slow) while the high rail holds to about 1.25 GHz and 0.72 GHz, so the clock-rate study would report a rate 2.1 times too high.
      - high
      - The figure ``low_frac`` with the locked row ``low``. The chain bench, the clock-rate study, the inverter chain and the independent test all judge both rails.
      - Spec row ``low`` of the chain bench. The clock-rate study's tests in which only one rail fails.
-     - Open. It stays on the pending list until the chain bench (step 3, issue 4) and the clock-rate study (step 8) exist.
+     - Open in part. The chain bench prints ``swing_frac`` and ``low_frac`` and signoff judges both at both corners. ``tests/test_chain_bench.py`` runs the bench on stand-in cells whose high rail alone sags (0.90, 0.945, 0.955 of PHI) or whose low rail alone lifts (0.10, 0.045, 0.055), and each figure moves alone. The clock-rate study's part stays on the pending list until it exists (step 8).
    * - DR3
      - A Liberty ``ff`` holds Y while PHI is low, but the transistors and the return-to-zero Verilog fall to 0. signoff's logic check would fail every CPAL cell at both corners on the vector that lowers PHI.
      - high
@@ -62,7 +62,7 @@ A row is closed only when its covering test or run exists and passes in CI. Unti
      - high
      - The placer folds N5 and N6 into fingers around several PHI strips, joined inside the cell clear of the phase keep-out, and the Via1 step lands on the PHI pin's own shapes. The sizing grid starts at 0.30 um, and an optimum at either end of it is a listed miss.
      - Core tests on CPAL_BUF at ``n5_w`` = 2.33, 2.335 and 4.0, and an error at 4.005. The sizing study.
-     - Open. It stays on the pending list until CPAL_BUF (step 3, issue 4) and the sizing study (step 7) exist.
+     - Open in part. ``signoff/variants.toml`` holds CPAL_BUF at ``n5_w`` = 0.30, 0.50, 1.10, 1.105, 2.33, 2.335 and 4.0, and ``make variants-signoff`` runs signoff's drc and lvs on each in CI. At 2.335 and 4.0 N5 and N6 are drawn as two fingers each, which LVS merges. ``tests/test_variants.py`` requires that 4.005 is refused with ``n5_w`` named and nothing written. The sizing study stays on the pending list (step 7).
    * - DR9
      - A swap of A and C in CPAL_AO21's cell source alone fails only LVS, and a swap in its Verilog model alone fails only the gate-level test.
      - medium
@@ -79,8 +79,8 @@ A row is closed only when its covering test or run exists and passes in CI. Unti
      - A fault build that reached characterisation would cost about 40 min per fault, and the cut-N5 copy would not build, which signoff scores as no catch.
      - medium
      - Fault builds run ``make cells`` only. The cut-N5 patch ties N5's gate to VSS, so the copy builds and X stays near 0.24 V. The chain bench has ``minutes = 2``.
-     - The fault entries ``cut_n5_gate`` and ``swap_phi23``.
-     - Open. It stays on the pending list until the chain bench and its faults exist (step 3, issue 4).
+     - The fault entries ``cut_n5_gate_lvs``, ``cut_n5_gate_bootstrap`` and ``swap_phi23``.
+     - STATUS_DR11
    * - DR12
      - An exact diffusion-order search up to 16 devices a row took 143 ms for 16 devices against a PCell budget of 50 ms.
      - low
@@ -97,8 +97,8 @@ A row is closed only when its covering test or run exists and passes in CI. Unti
      - Stacking changes the layout inside the ``n5_w`` sweep. N5 fits over N7 only up to 1.10 um, and below 0.50 um "wider on top" would put VSS diffusion under the PHI column.
      - medium
      - A chain takes the upper tier by what its diffusions reach, not by width: first the fingers on the clock net, then the fingers on nets of the pMOS band, then width. So N5 and N6 stay over N7 and N8 at every ``n5_w`` where the pair fits. A stack whose tiers do not fit the band leaves it, and its fingers are laid as one chain in the lower tier.
-     - Core test "N5 and N6 stay over N7 and N8 up to 1.10 um and leave the stack at 1.105, and each routes", on the buffer probe at 0.30, 0.50, 1.10 and 1.105. The sizing study's report of width and arrangement per point belongs to step 7.
-     - Open in part. At 1.10 the placement in two tiers does not route and the cell falls back to one row (row T3).
+     - Core test "N5 and N6 stay over N7 and N8 up to 1.10 um and leave the stack at 1.105, and each routes", on the buffer probe at 0.30, 0.50, 1.10 and 1.105. signoff's drc and lvs on CPAL_BUF at the same widths and at 2.33, 2.335 and 4.0 (``make variants-signoff``). The sizing study's report of width and arrangement per point belongs to step 7.
+     - Open in part. At 1.10 the placement in two tiers does not route and the cell falls back to one row (row T3). CPAL_BUF is 12 sites wide at 0.30 and 0.50, 23 at 1.10, 16 at 1.105, 17 at 2.33 and 20 at 2.335 and 4.0.
    * - DR16
      - The placer's budget was measured only where the heuristic runs. With N9 and N10, CPAL_AO21 has 14 nMOS at ``n5_w`` = 1.0 (exact search) and 16 at 4.0 (heuristic), and only 4.0 was counted.
      - low

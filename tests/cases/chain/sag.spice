@@ -1,0 +1,18 @@
+* CPAL_BUF stand-in whose high rail sags
+.subckt CPAL_BUF A A_N Y Y_N PHI VDD VSS params: high=0.90 low=0
+
+* state, set while A is high and cleared while A_N is high
+Cstate state VSS 1p
+Rstate state VSS 1T
+Bstate VSS state I={10m}*(max(V(A,VSS)-V(VDD,VSS)/2, 0)*(1-V(state,VSS)) - max(V(A_N,VSS)-V(VDD,VSS)/2, 0)*V(state,VSS))
+
+* outputs follow PHI on the rail that the state picks
+BY Y VSS V=V(PHI,VSS)*({high}*V(state,VSS) + {low}*(1-V(state,VSS)))
+BY_N Y_N VSS V=V(PHI,VSS)*({high}*(1-V(state,VSS)) + {low}*V(state,VSS))
+
+* internal nodes for the bench's probes
+BX x VSS V=V(state,VSS)*V(VDD,VSS)
+BX_N x_n VSS V=(1-V(state,VSS))*V(VDD,VSS)
+BXI xi VSS V=V(A,VSS)
+BXIN xin VSS V=V(A_N,VSS)
+.ends CPAL_BUF

@@ -1,0 +1,186 @@
+# The chain bench's figures against a second reading of its waveforms
+
+import shutil
+
+import pytest
+
+import chain_tools
+from chain_tools import BenchError
+
+VOLTS = 0.002
+FRACTION = 0.002
+ENERGY_SHARE = 0.005
+CYCLES = range(4, 12)
+
+
+def run_or_fail(folder, netlist, corner_name="typ"):
+    try:
+        return chain_tools.run_chain(folder, netlist, corner_name)
+    except BenchError as error:
+        pytest.fail(str(error))
+
+
+@pytest.fixture(scope="module")
+def vdd():
+    return chain_tools.corner("typ").vdd
+
+
+@pytest.fixture(scope="module")
+def typical(tmp_path_factory):
+    return run_or_fail(tmp_path_factory.mktemp("chain_typ"), chain_tools.EXTRACTED)
+
+
+# Extracted CPAL_BUF at the typical corner
+
+def test_bootstrap_margin_matches_the_peaks_of_x(typical, vdd):
+    figures = typical.figures
+    expected = chain_tools.x_margin(typical.wave, figures["vtn_v"], vdd)
+    print(f"x_margin_v: deck {figures['x_margin_v']:.4f}, waveform {expected:.4f}")
+    assert figures["x_margin_v"] == pytest.approx(expected, abs=VOLTS)
+
+
+def test_rails_match_the_windows_of_stage_3(typical, vdd):
+    swing, low = chain_tools.rails(typical.wave, vdd)
+    print(f"swing_frac: deck {typical.figures['swing_frac']:.4f}, waveform {swing:.4f}")
+    print(f"low_frac: deck {typical.figures['low_frac']:.4f}, waveform {low:.4f}")
+    assert typical.figures["swing_frac"] == pytest.approx(swing, abs=FRACTION)
+    assert typical.figures["low_frac"] == pytest.approx(low, abs=FRACTION)
+
+
+def test_swapped_rails_read_far_from_the_deck(typical, vdd):
+    wave = dict(typical.wave)
+    wave["v(y3)"], wave["v(y3_n)"] = typical.wave["v(y3_n)"], typical.wave["v(y3)"]
+    swing, low = chain_tools.rails(wave, vdd)
+    print(f"swapped rails: swing_frac {swing:.4f}, low_frac {low:.4f}")
+    assert abs(typical.figures["swing_frac"] - swing) > 10 * FRACTION
+    assert abs(typical.figures["low_frac"] - low) > 10 * FRACTION
+    assert chain_tools.pattern_errors(wave, vdd) == len(CYCLES)
+
+
+def test_y3_is_the_input_one_cycle_later_and_high_in_odd_cycles(typical, vdd):
+    output = chain_tools.bits(typical.wave, "v(y3)", "v(y3_n)", vdd, CYCLES)
+    source = chain_tools.bits(typical.wave, "v(in)", "v(in_n)", vdd, CYCLES, delay=1)
+    print(f"input a cycle earlier {list(source.values())}, Y3 {list(output.values())}")
+    assert source == {cycle: cycle % 2 for cycle in CYCLES}
+    assert output == source
+
+
+def test_pattern_errors_match_the_samples(typical, vdd):
+    expected = chain_tools.pattern_errors(typical.wave, vdd)
+    print(f"pattern_errors: deck {typical.figures['pattern_errors']:g}, waveform {expected}")
+    assert typical.figures["pattern_errors"] == expected
+
+
+def test_stress_matches_every_stage_2_device(typical):
+    found = chain_tools.stress(typical.wave)
+    assert len(found) == 12
+    for device, volts in found.items():
+        print(f"{device}_stress_v: deck {typical.figures[f'{device}_stress_v']:.4f}, waveform {volts:.4f}")
+        assert typical.figures[f"{device}_stress_v"] == pytest.approx(volts, abs=VOLTS)
+    assert typical.figures["stress_v"] == pytest.approx(max(found.values()), abs=VOLTS)
+
+
+def test_energy_matches_the_phase_power(typical):
+    expected = chain_tools.energy_fj(typical.wave)
+    print(f"energy_fj: deck {typical.figures['energy_fj']:.2f}, waveform {expected:.2f}")
+    # Allow 0.5 %: meas integ and the trapezoid rule here differ by about 0.1 % on the same points
+    assert typical.figures["energy_fj"] == pytest.approx(expected, rel=ENERGY_SHARE)
+
+
+def test_threshold_matches_a_dc_sweep_of_its_own(typical, tmp_path):
+    try:
+        expected = chain_tools.threshold(tmp_path)
+    except BenchError as error:
+        pytest.fail(str(error))
+    print(f"vtn_v: deck {typical.figures['vtn_v']:.4f}, own sweep {expected:.4f}")
+    assert typical.figures["vtn_v"] == pytest.approx(expected, abs=0.005)
+
+
+# Stand-ins with one rail off its level (DR2)
+
+def stand_in(tmp_path, name, level):
+    """A copy of a stand-in whose sagged high or lifted low level is set to level."""
+    text = (chain_tools.STAND_INS / f"{name}.spice").read_text()
+    key = {"sag": "high=0.90", "lift": "low=0.10"}[name]
+    assert key in text
+    copy = tmp_path / f"{name}_{level:g}.spice"
+    copy.write_text(text.replace(key, f"{key.partition('=')[0]}={level:g}"))
+    return copy
+
+
+def report(what, figures):
+    print(f"{what}: swing_frac {figures['swing_frac']:.4f}, low_frac {figures['low_frac']:.4f}, "
+          f"pattern_errors {figures['pattern_errors']:g}")
+
+
+def test_a_sagging_high_rail_fails_swing_alone(tmp_path):
+    figures = run_or_fail(tmp_path / "run", chain_tools.STAND_INS / "sag.spice").figures
+    report("sag to 0.90", figures)
+    assert figures["swing_frac"] < 0.95
+    assert figures["swing_frac"] == pytest.approx(0.90, abs=FRACTION)
+    assert -0.05 <= figures["low_frac"] <= 0.05
+    assert figures["pattern_errors"] == 0
+
+
+def test_a_lifted_low_rail_fails_low_alone(tmp_path):
+    figures = run_or_fail(tmp_path / "run", chain_tools.STAND_INS / "lift.spice").figures
+    report("lift to 0.10", figures)
+    assert figures["low_frac"] > 0.05
+    assert figures["low_frac"] == pytest.approx(0.10, abs=FRACTION)
+    assert figures["swing_frac"] >= 0.95
+    assert figures["pattern_errors"] == 0
+
+
+@pytest.mark.parametrize("level", [0.945, 0.955])
+def test_swing_follows_a_sag_near_its_limit(tmp_path, level):
+    figures = run_or_fail(tmp_path / "run", stand_in(tmp_path, "sag", level)).figures
+    report(f"sag to {level:g}", figures)
+    assert figures["swing_frac"] == pytest.approx(level, abs=FRACTION)
+    assert abs(figures["low_frac"]) < FRACTION
+
+
+@pytest.mark.parametrize("level", [0.045, 0.055])
+def test_low_follows_a_lift_near_its_limit(tmp_path, level):
+    figures = run_or_fail(tmp_path / "run", stand_in(tmp_path, "lift", level)).figures
+    report(f"lift to {level:g}", figures)
+    assert figures["low_frac"] == pytest.approx(level, abs=FRACTION)
+    assert figures["swing_frac"] == pytest.approx(1.0, abs=FRACTION)
+
+
+# Inputs the harness must refuse
+
+def test_a_missing_netlist_raises(tmp_path):
+    with pytest.raises(BenchError, match="no such file"):
+        chain_tools.run_chain(tmp_path / "run", tmp_path / "CPAL_BUF.spice")
+
+
+def test_a_netlist_without_cpal_buf_raises(tmp_path):
+    netlist = tmp_path / "CPAL_INV.spice"
+    netlist.write_text(chain_tools.STAND_INS.joinpath("sag.spice").read_text().replace("CPAL_BUF", "CPAL_INV"))
+    with pytest.raises(BenchError, match="no .subckt CPAL_BUF"):
+        chain_tools.run_chain(tmp_path / "run", netlist)
+
+    # Bypass the check to see that ngspice's own complaint fails the run too
+    body = netlist.read_text() + chain_tools.bench_body("chain.raw")
+    deck = chain_tools.write_deck(tmp_path / "unchecked", "CPAL_INV in the chain", body)
+    with pytest.raises(BenchError, match="ngspice failed: .*unknown subckt"):
+        chain_tools.simulate(deck, chain_tools.FIGURES)
+
+
+def test_a_stand_in_without_internal_nodes_raises(tmp_path):
+    with pytest.raises(BenchError, match="ngspice failed: .*(xs2.x|no writable vector)"):
+        chain_tools.run_chain(tmp_path / "run", chain_tools.STAND_INS / "no_probes.spice")
+
+
+def test_a_missing_ngspice_raises(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(BenchError, match="ngspice is not on PATH"):
+        chain_tools.run_chain(tmp_path / "run", chain_tools.STAND_INS / "sag.spice")
+    assert shutil.which("ngspice") is None
+
+
+def test_a_missing_figure_raises(tmp_path):
+    body = "\n".join(["VA A 0 1", "RA A 0 1k", ".control", "op", "let other_v = v(a)", "print other_v", ".endc", ".end", ""])
+    deck = chain_tools.write_deck(tmp_path, "a deck that prints other figures", body)
+    with pytest.raises(BenchError, match="ngspice printed no vtn_v"):
+        chain_tools.simulate(deck, chain_tools.FIGURES)

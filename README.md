@@ -31,13 +31,17 @@ The `signoff` command is a tool the project needs but does not contain. It must 
 
 Only `SIGNOFF PASS` as the last line means that the library is signed off. `SIGNOFF OPEN` means that every item that failed is listed in `signoff/pending`, the list of open items, each with its reason. No release is cut while that list holds a row.
 
+The sign-off also runs the chain bench `benches/chain.sp` at both locked corners on the extracted netlists. It drives a dual-rail return-to-zero '1010' pattern through three CPAL_BUF on the phases of `benches/phases.inc` (six slots of T/6, T = 10 ns) and prints the figures that the locked rows judge: `vtn_v`, `x_margin_v`, `swing_frac`, `low_frac`, `pattern_errors` and `stress_v`, with the stress of each device of stage 2 and `energy_fj`, the energy that the three phases deliver per cycle. `signoff sim signoff/oxtrel.toml chain` runs it alone. The `[[fault]]` entries plant the patches of `tests/faults/` in a copy, rebuild it with `make cells` and require that LVS, the bootstrap row and the pattern row each fail.
+
+A CPAL cell enters the library before its Liberty and Verilog exist. Until then the characteriser leaves it out of Liberty only while `signoff/pending` holds its row `plan:view:NAME/liberty`, the block check accepts its absence only under `oxtrel:routed:uses/NAME`, and its datasheet is written from its LEF and the notes in `cells/NAME/datasheet.md`.
+
 The probe cells in `tests/cases/probes/` are test inputs for the core, not library cells. `signoff/probes.toml` lists them with their hand-written schematics, and `make probes-signoff` runs only the drawn checks on them (`--only drc,abutment,lvs,pex,lef,original`). Its last line is therefore `SIGNOFF PARTIAL`, which signs nothing off; a probe item that fails stands in `signoff/pending` under `probes:`.
 
 ## Other targets
 
 | command | what it does |
 |---|---|
-| `make cells` | regenerates every `cells/NAME/NAME.cell` and the site `HvCoreSite` |
+| `make cells` | builds the `oxtrel` command alone and regenerates every `cells/NAME/NAME.cell` and the site `HvCoreSite` |
 | `make lef` | copies `build/lef/*.lef` to `lef/` and the generated row-template document to `doc/`, the committed views that the sign-off compares with a fresh build |
 | `make extract` | extracts every cell with `signoff extract` into `build/extracted/` |
 | `make liberty` | characterises every cell at both corners into `build/lib/` |
@@ -72,14 +76,14 @@ CI runs `.ci/run`, which calls `make test` with an empty `HOME` and prints the t
 | `Makefile`, `.ci/run`, `CMakeLists.txt` | build, test and CI entry points |
 | `core/` | the C++17 core: `include/oxtrel/`, `src/`, the `oxtrel` command, the C interface for PCells and the Catch2 tests |
 | `rules/sg13g2_hv.toml` | every layer, rule and row-template value the generator draws, each rule with its section of the kit's layout rules |
-| `cells/NAME/` | `NAME.cell`, the symbolic source, and `NAME.spice`, the schematic written by hand |
+| `cells/NAME/` | `NAME.cell`, the symbolic source, `NAME.spice`, the schematic written by hand, and for a cell without Liberty `datasheet.md`, the notes of its datasheet |
 | `lef/`, `lib/`, `verilog/` | committed LEF, Liberty and Verilog views, compared by the sign-off with a fresh build |
 | `char/` | the characteriser and its fixed index values, `templates.toml` |
 | `block/` | the block flow: the platform overlay, the netlist of every row cell and its constraints |
-| `benches/` | ngspice decks: the inverter sizing bench and the probes of the review |
+| `benches/` | ngspice decks: the phase generator, the CPAL_BUF chain bench, the inverter sizing bench and the probes of the review and of the CPAL_BUF study |
 | `scripts/` | the row-template document, the specify writer, the datasheet writer, the variant writer and the make fragments of the probes and the variants |
 | `signoff/` | `oxtrel.toml`, `oxtrel.limits.toml` (locked), `probes.toml` for the probe cells, `variants.toml` for the CPAL_BUF width variants, and `pending` |
-| `tests/` | pytest tests, with `cases/` for inputs the project writes (among them the probe cells in `cases/probes/`) |
+| `tests/` | pytest tests, with `cases/` for inputs the project writes (among them the probe cells in `cases/probes/`) and `faults/` for the patches of the `[[fault]]` entries |
 | `doc/` | the row template, the cell datasheets in `cells/` and the design review |
 
-The CPAL cells, the PCells, the studies and the adder slice follow the order of work in the architecture. Until each exists, it stands in `signoff/pending`.
+The CPAL cells after CPAL_BUF, the PCells, the studies and the adder slice follow the order of work in the architecture. Until each exists, it stands in `signoff/pending`.

@@ -51,58 +51,86 @@ let x_low_v = (x_peak_v + x_n_peak_v - abs(x_peak_v - x_n_peak_v))/2
 let x_margin_v = x_low_v - (supply + vtn_v)
 print x_peak_v x_n_peak_v x_margin_v
 
-* largest |VGD|, |VGS| or |VDS| of each stage 2 device
+* largest |VGD|, |VGS| or |VDS| of each stage 2 device, and the gate and channel parts
 let stress = vector(36)
 let stress[0] = vecmax(abs(v(y1) - v(xs2.xi)))
 let stress[1] = vecmax(abs(v(y1) - v(y1)))
 let stress[2] = vecmax(abs(v(xs2.xi) - v(y1)))
+let n1_gate_v = vecmax(stress[0,1])
+let n1_vds_v = stress[2]
 let n1_stress_v = vecmax(stress[0,2])
 let stress[3] = vecmax(abs(v(y1_n) - v(xs2.xi)))
 let stress[4] = vecmax(abs(v(y1_n) - v(y1)))
 let stress[5] = vecmax(abs(v(xs2.xi) - v(y1)))
+let n2_gate_v = vecmax(stress[3,4])
+let n2_vds_v = stress[5]
 let n2_stress_v = vecmax(stress[3,5])
 let stress[6] = vecmax(abs(v(y1_n) - v(xs2.xin)))
 let stress[7] = vecmax(abs(v(y1_n) - v(y1_n)))
 let stress[8] = vecmax(abs(v(xs2.xin) - v(y1_n)))
+let n3_gate_v = vecmax(stress[6,7])
+let n3_vds_v = stress[8]
 let n3_stress_v = vecmax(stress[6,8])
 let stress[9] = vecmax(abs(v(y1) - v(xs2.xin)))
 let stress[10] = vecmax(abs(v(y1) - v(y1_n)))
 let stress[11] = vecmax(abs(v(xs2.xin) - v(y1_n)))
+let n4_gate_v = vecmax(stress[9,10])
+let n4_vds_v = stress[11]
 let n4_stress_v = vecmax(stress[9,11])
 let stress[12] = vecmax(abs(v(vdd) - v(xs2.x)))
 let stress[13] = vecmax(abs(v(vdd) - v(xs2.xi)))
 let stress[14] = vecmax(abs(v(xs2.x) - v(xs2.xi)))
+let n9_gate_v = vecmax(stress[12,13])
+let n9_vds_v = stress[14]
 let n9_stress_v = vecmax(stress[12,14])
 let stress[15] = vecmax(abs(v(vdd) - v(xs2.x_n)))
 let stress[16] = vecmax(abs(v(vdd) - v(xs2.xin)))
 let stress[17] = vecmax(abs(v(xs2.x_n) - v(xs2.xin)))
+let n10_gate_v = vecmax(stress[15,16])
+let n10_vds_v = stress[17]
 let n10_stress_v = vecmax(stress[15,17])
 let stress[18] = vecmax(abs(v(xs2.x) - v(y2)))
 let stress[19] = vecmax(abs(v(xs2.x) - v(phi2)))
 let stress[20] = vecmax(abs(v(y2) - v(phi2)))
+let n5_gate_v = vecmax(stress[18,19])
+let n5_vds_v = stress[20]
 let n5_stress_v = vecmax(stress[18,20])
 let stress[21] = vecmax(abs(v(xs2.x_n) - v(y2_n)))
 let stress[22] = vecmax(abs(v(xs2.x_n) - v(phi2)))
 let stress[23] = vecmax(abs(v(y2_n) - v(phi2)))
+let n6_gate_v = vecmax(stress[21,22])
+let n6_vds_v = stress[23]
 let n6_stress_v = vecmax(stress[21,23])
 let stress[24] = vecmax(abs(v(y2_n) - v(y2)))
 let stress[25] = vecmax(abs(v(y2_n) - v(phi2)))
 let stress[26] = vecmax(abs(v(y2) - v(phi2)))
+let p1_gate_v = vecmax(stress[24,25])
+let p1_vds_v = stress[26]
 let p1_stress_v = vecmax(stress[24,26])
 let stress[27] = vecmax(abs(v(y2) - v(y2_n)))
 let stress[28] = vecmax(abs(v(y2) - v(phi2)))
 let stress[29] = vecmax(abs(v(y2_n) - v(phi2)))
+let p2_gate_v = vecmax(stress[27,28])
+let p2_vds_v = stress[29]
 let p2_stress_v = vecmax(stress[27,29])
 let stress[30] = vecmax(abs(v(y2_n) - v(y2)))
 let stress[31] = vecmax(abs(v(y2_n) - v(vss)))
 let stress[32] = vecmax(abs(v(y2) - v(vss)))
+let n7_gate_v = vecmax(stress[30,31])
+let n7_vds_v = stress[32]
 let n7_stress_v = vecmax(stress[30,32])
 let stress[33] = vecmax(abs(v(y2) - v(y2_n)))
 let stress[34] = vecmax(abs(v(y2) - v(vss)))
 let stress[35] = vecmax(abs(v(y2_n) - v(vss)))
+let n8_gate_v = vecmax(stress[33,34])
+let n8_vds_v = stress[35]
 let n8_stress_v = vecmax(stress[33,35])
 print n1_stress_v n2_stress_v n3_stress_v n4_stress_v n9_stress_v n10_stress_v
+print n1_gate_v n2_gate_v n3_gate_v n4_gate_v n9_gate_v n10_gate_v
+print n1_vds_v n2_vds_v n3_vds_v n4_vds_v n9_vds_v n10_vds_v
 print n5_stress_v n6_stress_v p1_stress_v p2_stress_v n7_stress_v n8_stress_v
+print n5_gate_v n6_gate_v p1_gate_v p2_gate_v n7_gate_v n8_gate_v
+print n5_vds_v n6_vds_v p1_vds_v p2_vds_v n7_vds_v n8_vds_v
 let stress_v = vecmax(stress)
 print stress_v
 

@@ -235,6 +235,16 @@ def stress(wave, devices=None):
     return found
 
 
+def stress_parts(wave, devices=None):
+    """{device: (largest |VGD| or |VGS|, largest |VDS|)} over the kept waveform."""
+    found = {}
+    for device, (drain, gate, source) in (devices or stage_2_devices()).items():
+        def largest(a, b):
+            return max(abs(wave[f"v({a})"][index] - wave[f"v({b})"][index]) for index in range(len(wave["time"])))
+        found[device] = (max(largest(gate, drain), largest(gate, source)), largest(drain, source))
+    return found
+
+
 def energy_fj(wave, period=PERIOD):
     """Energy per cycle from the three phases over cycles 8 to 11, by the trapezoid rule."""
     time = wave["time"]

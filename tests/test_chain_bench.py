@@ -80,6 +80,16 @@ def test_stress_matches_every_stage_2_device(typical):
     assert typical.figures["stress_v"] == pytest.approx(max(found.values()), abs=VOLTS)
 
 
+def test_gate_and_channel_parts_match_every_stage_2_device(typical):
+    found = chain_tools.stress_parts(typical.wave)
+    assert len(found) == 12
+    for device, (gate, channel) in found.items():
+        print(f"{device}: gate deck {typical.figures[f'{device}_gate_v']:.4f}, waveform {gate:.4f}; "
+              f"VDS deck {typical.figures[f'{device}_vds_v']:.4f}, waveform {channel:.4f}")
+        assert typical.figures[f"{device}_gate_v"] == pytest.approx(gate, abs=VOLTS)
+        assert typical.figures[f"{device}_vds_v"] == pytest.approx(channel, abs=VOLTS)
+
+
 def test_energy_matches_the_phase_power(typical):
     expected = chain_tools.energy_fj(typical.wave)
     print(f"energy_fj: deck {typical.figures['energy_fj']:.2f}, waveform {expected:.2f}")

@@ -1,3 +1,64 @@
 ## Circuit
 
-CPAL_BUF is a complementary pass-transistor adiabatic buffer powered by its phase pin PHI. Provisional notes, to be replaced by the figures of the chain bench.
+CPAL_BUF is a complementary pass-transistor adiabatic buffer, Y = A and Y_N = !A, powered by its phase pin PHI. Its inputs are a dual-rail return-to-zero pair, and its outputs return to 0 while PHI is low. The circuit follows Complementary Pass-Transistor Adiabatic Logic Circuit Using Three-Phase Power Supply, section 2 and Fig. 1, with N9 and N10 added to keep the bootstrapped nodes off the pass network.
+
+| device | W / L (um) | drain, gate, source | role |
+| --- | --- | --- | --- |
+| N1, N2 | 0.50 / 0.45 | XI; A, A_N; A | precharge and clear XI from A |
+| N3, N4 | 0.50 / 0.45 | XIN; A_N, A; A_N | precharge and clear XIN from A_N |
+| N9, N10 | 0.30 / 0.45 | X, X_N; VDD; XI, XIN | isolate X and X_N from the pass network |
+| N5, N6 | `n5_w` / 0.45 | Y, Y_N; X, X_N; PHI | bootstrapped transmission gates |
+| P1, P2 | 1.50 / 0.40 | Y, Y_N; Y_N, Y; PHI | cross-coupled pull-ups from PHI |
+| N7, N8 | 0.50 / 0.45 | Y, Y_N; Y_N, Y; VSS | cross-coupled clamps |
+
+`n5_w` ranges from 0.30 to 4.0 um, and its default is 1.30 um. The nets X, X_N, XI and XIN are labelled in the layout, so benches can probe them. VDD biases the NWell and the gates of N9 and N10, and VSS takes the clamps and the substrate.
+
+The default `n5_w` is set by the bootstrap row of the chain bench at the slow corner. On a 0.05 um grid the least width that meets it is 1.25 um, which leaves 5 mV, and 1.30 um is used for a margin of 24 mV at the same width and energy. Between 1.01 and 1.10 um the generator falls back to one row (23 sites), where X's wiring runs the length of the cell and the margin falls by more than 1.2 V, so these widths must not be used. The sweep that sets this is in the CPAL_BUF isolation and sizing study, sections 1 and 2.
+
+## Chain bench
+
+The figures below come from `signoff sim signoff/oxtrel.toml chain` on the netlist that `signoff extract` writes for this layout (16 sites, N9 and N10 at 0.30 um, `n5_w` = 1.30 um). Three CPAL_BUF in a chain on PHI1, PHI2 and PHI3 carry a '1010' pattern at 100 MHz (six slots of 1.667 ns), with 20 fF on each rail of the last stage. The same bench runs in every `signoff run`.
+
+| figure | typ (tt, 3.3 V, 25 C) | slow (ss, 3.0 V, 125 C) | locked row |
+| --- | --- | --- | --- |
+| `vtn_v`, N5's threshold with its source at VDD (V) | 1.105 | 1.113 | |
+| peak of stage 2's X and X_N (V) | 4.772, 4.765 | 4.137, 4.141 | |
+| `x_margin_v` (V) | +0.360 | +0.024 | at least 0; stretch row 0.2 missed at slow |
+| `swing_frac` | 1.000 | 1.000 | at least 0.95 |
+| `low_frac` | 0.021 | 0.029 | within 0.05 |
+| `pattern_errors` | 0 | 0 | 0 |
+| `stress_v` (V) | 3.845 | 3.526 | stretch row 3.6 missed at typ |
+| `energy_fj`, three phases per cycle (fJ) | 114.4 | 122.0 | |
+
+## Oxide stress
+
+The process specification rates the gate of an HV nMOS at VGS of at most 3.3 V at 27 C for a gate length of at least 0.6 um, and of an HV pMOS for at least 0.5 um (SG13G2 Process Specification, sections 2.4 and 2.5). CPAL_BUF draws the least lengths, 0.45 and 0.40 um, for which that section gives no gate rating. The drain-source breakdown is at least 5.3 V at 0.45 um (nMOS) and 0.4 um (pMOS). The table gives, for each device of the chain's stage 2, the largest of |VGS| and |VGD| and the largest |VDS| over the last nine of 13 cycles, from the same run as above.
+
+| device | gate, typ (V) | gate, slow (V) | VDS, typ (V) | VDS, slow (V) | gate against 3.3 V |
+| --- | --- | --- | --- | --- | --- |
+| N1 | 2.474 | 2.165 | 2.474 | 2.165 | under |
+| N2 | 3.300 | 2.998 | 2.474 | 2.165 | at |
+| N3 | 2.538 | 2.228 | 2.538 | 2.228 | under |
+| N4 | 3.300 | 2.998 | 2.538 | 2.228 | at |
+| N9 | 3.845 | 3.526 | 2.427 | 2.095 | over by 0.55 V |
+| N10 | 3.835 | 3.511 | 2.326 | 2.017 | over by 0.54 V |
+| N5 | 3.552 | 3.281 | 3.300 | 3.000 | over by 0.25 V |
+| N6 | 3.471 | 3.204 | 3.301 | 3.001 | over by 0.17 V |
+| P1, P2 | 3.301 | 3.001 | 3.301 | 3.001 | at |
+| N7, N8 | 3.300 | 3.000 | 3.300 | 3.000 | at |
+
+Every VDS stays under 5.3 V. The bench does not count the gate-to-bulk voltage. That of N5 and N6 reaches the bootstrap peak (4.77 V typ, 4.14 V slow) while their channels are inverted, and that of P1 and P2 reaches 3.66 V (typ), as the study's per-device run gives (section 4). N9 and N10 carry the largest gate stress. On the rail that evaluates 0, X floats near 0 once both inputs have returned to 0, and it is coupled to about -0.55 V when PHI falls, while the gate of N9 sits at VDD. The same undershoot puts N5's gate 0.25 V past the supply against PHI. Without N9 and N10, N2 and N4 would see about 5.0 V from gate to drain, so the isolation moves the stress from the pass network to two devices and lowers it by about 1.2 V. A small pull-down on X gated by X_N, and on X_N gated by X, was tried to hold that rail at VSS. It broke the bootstrap margin at both corners on the extracted cell (-0.75 V and -1.06 V at `n5_w` = 1.4 um), made the cell 29 sites wide and moved the stress onto the pull-downs, so it was not kept. The stress row of the specification (3.6 V) therefore stays unmet at the typical corner.
+
+A longer gate is not a cure for N9 and N10, because their gate-to-drain voltage does not depend on L. A rated variant (L = 0.6 um for the nMOS, 0.5 um for the pMOS) is a build of the other devices only.
+
+## Gates of N9 and N10
+
+N9 and N10 take their gates from the VDD rail inside the cell. A gate draws no current once its channel has formed, so a tie device would hold the gate at the same potential and change neither the bootstrap nor the stress. The rail tie needs no extra device and no extra site, and VDD delivers less than 0.01 fJ per cycle to the chain (schematic run of the study, section 2). A tie device would matter only if the gate bias were moved off VDD, which was not tried.
+
+## Energy of the isolation
+
+In the schematic chain at 100 MHz (typ), the three phases deliver 57.6 fJ per cycle without N9 and N10, 78.9 fJ with them at 0.5 um and 70.7 fJ at 0.3 um. The extra is drawn only by stages that drive another stage. With N9 and N10 at 0.5 um it is 10.8 fJ per such stage, of which the receiving stage's input pairs N1 to N4 take 6.8 fJ, N9 and N10 take 2.6 fJ, and the driving stage's clamps take 1.2 fJ. The input pairs move 30 % more charge, because XI and XIN hold charge beside X and X_N, and that charge is dumped into the low input rail at each return to zero. The charge held on XI grows with the width of N9, so 0.30 um, the narrowest width tried, draws the least. On the extracted cell at `n5_w` = 1.40 um the chain draws 123.0, 119.3 and 115.5 fJ (typ) with N9 and N10 at 0.5, 0.4 and 0.3 um, and the slow margin rises from +0.020 to +0.067 V as they narrow.
+
+## Views not built yet
+
+CPAL_BUF has no Liberty and no Verilog model yet. Until they are characterised, its models checks and its place in the routed block stand on the pending list, and this page gives no timing.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds every finding raised against the Oxtrel architecture, with the failing case that makes it real, its severity, the fix taken into the plan and the test or run that shows the fix holds. Rows DR1 to DR12 come from the review of the first plan (Design review of the architecture). Rows R6-1 to R6-3 come from the second review, raised as issue 6. Rows DR14 to DR16 come from the review of the plan's two tiers in the nMOS band. Rows C1 to C4 come from probes of the core on cells outside the library, row C5 from the first run of the block flow on characterised Liberty, rows C6 and C7 from the probe cells of ``tests/cases/probes`` while the core was made ready for CPAL cells, rows RV1 to RV5 from one reviewer's read of that change before it landed, and rows T1 to T5 from the work on two tiers. A step is one of the order of work in Oxtrel architecture, section 13.
+This table holds every finding raised against the Oxtrel architecture, with the failing case that makes it real, its severity, the fix taken into the plan and the test or run that shows the fix holds. Rows DR1 to DR12 come from the review of the first plan (Design review of the architecture). Rows R6-1 to R6-3 come from the second review, raised as issue 6. Rows DR14 to DR16 come from the review of the plan's two tiers in the nMOS band. Rows C1 to C4 come from probes of the core on cells outside the library, row C5 from the first run of the block flow on characterised Liberty, rows C6 and C7 from the probe cells of ``tests/cases/probes`` while the core was made ready for CPAL cells, rows RV1 to RV5 from one reviewer's read of that change before it landed, rows T1 to T5 from the work on two tiers, row DR17 from the design review's reviewer on its changes, and rows B1 to B6 from CPAL_BUF and its chain bench. A step is one of the order of work in Oxtrel architecture, section 13.
 
 A row is closed only when its covering test or run exists and passes in CI. Until then the finding stands in the pending list (``signoff/pending``) under the key ``plan:review:ID``, and no release is cut while that list holds a row. When you land the part that covers a finding, you update the row's status and remove its pending row in the same change. A fix may not ease a requirement or a locked row.
 
@@ -80,7 +80,7 @@ A row is closed only when its covering test or run exists and passes in CI. Unti
      - medium
      - Fault builds run ``make cells`` only. The cut-N5 patch ties N5's gate to VSS, so the copy builds and X stays near 0.24 V. The chain bench has ``minutes = 2``.
      - The fault entries ``cut_n5_gate_lvs``, ``cut_n5_gate_bootstrap`` and ``swap_phi23``.
-     - STATUS_DR11
+     - Closed. Both patches say in their first lines that they are deliberate test bugs, and each entry rebuilds its copy with ``make cells``, which now builds the ``oxtrel`` command alone. The cut-N5 copy builds because a labelled net on a single diffusion is contacted (row B1), and a copy of the tree configures CMake afresh (row B2). In ``signoff run`` LVS and the bootstrap row each catch the cut-N5 patch and the pattern row catches the exchanged phases (8 of 8 cycles wrong at both corners).
    * - DR12
      - An exact diffusion-order search up to 16 devices a row took 143 ms for 16 devices against a PCell budget of 50 ms.
      - low
@@ -105,12 +105,18 @@ A row is closed only when its covering test or run exists and passes in CI. Unti
      - Tiers are assigned by rule, not searched. Two chains share poly columns where a connected part, or two parts, can be laid as two chains with one gate sequence (an exact search over pairs of fingers with the fewest breaks), and a part that splits into two chains between the same two nets stacks. The rest of the nMOS fingers form one chain of the lower tier, searched as before, so the bound of ``exact_search_limit`` counts the fingers of that chain. ``make bench`` counts the AO21 probe at ``n5_w`` = 1.0, 2.33 and 4.0 and the buffer probe in two tiers.
      - ``make bench``.
      - Open on the pending list with row DR12 until every count is under the budget.
+   * - DR17
+     - N9 and N10 move the oxide stress rather than remove it. They see 3.73 V from gate to source in the schematic, over 3.3 V at any L, so a rated variant with a longer gate does not cure them.
+     - medium
+     - The CPAL_BUF work tried pull-downs on the rail that evaluates 0, reports the stress of every device beside its rating, and states why N9 and N10 take their gates from the VDD rail.
+     - The chain bench, which prints ``stress_v`` with the gate and channel stress of every device of stage 2, checked against a second reader of the waveform in ``tests/test_chain_bench.py``. The CPAL_BUF datasheet and the CPAL_BUF isolation and sizing study.
+     - Open. The case holds after extraction: N9 and N10 see 3.845 V (typ) and 3.526 V (slow) from gate to drain, because X floats near 0 and is coupled to -0.55 V as PHI falls. Pull-downs on X and X_N held X at -0.03 V but broke the bootstrap margin at both corners (-0.75 V and -1.06 V at ``n5_w`` = 1.4 um) and made the cell 29 sites wide, so they were not kept. The stretch row ``stress`` stays unmet at typ and stands on the pending list with R6-1.
    * - R6-1
      - Stage 2 passing a 1 must lift X to at least VDD + VTN, which is 3.3 + 1.10 = 4.40 V at typ and 3.0 + 1.11 = 4.11 V at slow. While PHI2 still holds after A has returned to 0, N1 and N2 have 0 V on their gates and X on their drains, so their VGD is at least that level (about 4.7 V in the schematic trial) against the 3.6 V of the stress row. VGD does not depend on L, so a variant at L = 0.6 is stressed the same and a longer L cannot cure it (Oxtrel architecture, sections 3 and 7.4). Probe figures: see the note below the table.
      - high
      - The review suggests a series nMOS with its gate at VDD between the pass network and X, and another before X_N, in every CPAL cell. The description of CPAL_BUF and of every later CPAL cell carries this rule. X and X_N are isolated from the pass network while they bootstrap, and a longer L is not offered as the cure. The probe below shows that the series device alone leaves ``stress_v`` at 3.73 V, so the design of CPAL_BUF must also limit the undershoot of a floating X.
      - Spec rows ``x_bootstrap`` and ``stress`` of the chain bench, and the stress figure of each CPAL cell.
-     - Not built yet. It belongs to CPAL_BUF and the chain bench (step 3, issue 4) and to every CPAL cell after it.
+     - Open in part. CPAL_BUF carries N9 and N10 (0.30 um), and on its extracted netlist the locked bootstrap row holds at both corners (+0.360 V typ, +0.024 V slow at ``n5_w`` = 1.30 um) while N1 to N4 see at most 3.30 V. ``stress_v`` is 3.845 V at typ (row DR17), so the stress part stays on the pending list.
    * - R6-2
      - The Verilog models output the sampled function from the true input rails only. A block that miswires a complement input (B_N) passes all 32 combinations of the gate-level test and passes LVS.
      - medium
@@ -262,6 +268,54 @@ also holds a Via1's Metal2 pad against other nets' Metal2 on the tracks beside i
      - high
      - Metal1 inside a port joins only Metal1 inside a port, and the access guard runs again on the final shapes.
      - Core test "every probe routes, and every signal pin keeps two clear access points on its port", which failed on the three probes before the fix.
+
+CPAL_BUF and the chain bench
+----------------------------
+
+CPAL_BUF is the first CPAL cell of the library. It is the buffer of the probes with N9 and N10 at 0.30 um and
+``n5_w`` at 1.30 um, which the CPAL_BUF isolation and sizing study chose, and the core draws it in 16 sites. The chain
+bench runs three of them on the phases of ``benches/phases.inc`` at both corners in every ``signoff run``. The rows
+below come from this work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - row
+     - failing case
+     - severity
+     - fix, or why none
+     - test or run
+   * - B1
+     - The cut-N5 fault copy did not build. With N5's gate on VSS, X is left on N9's drain alone, which the placer did not contact because no other terminal needed it, so the generator refused the cell ("net X has no Metal1 to label") and signoff scored the fault as no catch.
+     - high
+     - A labelled internal net is contacted wherever it has diffusion, as a pin is. Every library cell and probe gives the same GDS and LEF bytes as before.
+     - Core test "a labelled net on one diffusion alone is contacted and labelled". The fault entries ``cut_n5_gate_lvs`` and ``cut_n5_gate_bootstrap``.
+   * - B2
+     - Every fault copy failed its build. signoff copies the tree with ``build/``, and CMake refused the copied cache, which names the folder it was made in.
+     - high
+     - ``make`` configures afresh when the cache was made in another folder, and ``make cells`` builds the ``oxtrel`` command alone.
+     - The three fault entries in every ``signoff run``.
+   * - B3
+     - Between ``n5_w`` = 1.01 and 1.10 um the generator falls back to one row (23 sites). X's wiring then runs the length of the cell, and the bootstrap margin falls to -1.20 V (typ) and -1.46 V (slow) at 1.10 um, against +0.28 V and -0.08 V at 1.20 um in 16 sites.
+     - high
+     - None in the core yet (row T3). The default ``n5_w`` lies outside that window, and the datasheet says the window must not be used.
+     - The CPAL_BUF isolation and sizing study, section 1. signoff's drc and lvs on CPAL_BUF at 1.10 and 1.105 (``make variants-signoff``).
+   * - B4
+     - ``low_frac`` is the highest level of the rail that should be low, so the lower bound of the locked row ``low`` (-0.05) is reached only when that rail stays under -0.165 V for a whole window. A short undershoot below VSS is not caught.
+     - low
+     - None. The figure is the specification's. The lowest X is printed beside it in the study's per-device run.
+     - Listed here.
+   * - B5
+     - The bench's stress counts VGS, VGD and VDS only. The gate-to-bulk voltage of N5 and N6 reaches the bootstrap peak (4.77 V typ) while their channels are inverted.
+     - low
+     - None. The figure is the specification's, and the datasheet gives the gate-to-bulk voltage beside it.
+     - The study's per-device run (section 4).
+   * - B6
+     - ``energy_fj`` from ngspice's ``meas integ`` and a trapezoid sum of the same samples differ by 0.07 %, which the waveform's end points do not explain.
+     - low
+     - None. The second reader allows 0.5 %, which still catches a factor of 2 or a missing phase.
+     - ``tests/test_chain_bench.py``.
 
 Widths of the probe cells
 -------------------------

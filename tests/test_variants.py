@@ -93,7 +93,8 @@ def test_source_is_renamed_only(name, written):
     text = (out / f"{name}.cell").read_text()
     data = tomllib.loads(text)
     assert data["cell"]["name"] == name
-    assert data["parameters"]["n5_w"]["value"] == 1.0
+    library = tomllib.loads(SOURCE.read_text())
+    assert data["parameters"]["n5_w"]["value"] == library["parameters"]["n5_w"]["value"]
     assert text.replace(f'"{name}"', '"CPAL_BUF"') == SOURCE.read_text()
 
 

@@ -105,6 +105,20 @@ lef: cells
 	cp build/lef/*.lef lef/
 	cp build/doc/row-template.md doc/row-template.md
 
+# A sign-off of some checks alone, which passes only as a partial verdict with exit 0
+# $(1) configuration, $(2) checks, $(3) output file, $(4) name in messages
+define partial_signoff
+	@rm -f $(3)
+	@status=0; \
+	signoff run $(1) --only $(2) 2>&1 | tee $(3) || status=$$?; \
+	verdict=$$(tail -n 1 $(3)); \
+	if [ $$status -ne 0 ]; then echo "$(4): signoff exited $$status"; exit 1; fi; \
+	case "$$verdict" in \
+	  "SIGNOFF PARTIAL"*) ;; \
+	  *) echo "$(4): last line is '$${verdict:-(none)}', not SIGNOFF PARTIAL"; exit 1 ;; \
+	esac
+endef
+
 # Extraction, Liberty, Verilog and datasheets, each from its own fragment
 include char/char.mk
 include scripts/views.mk

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds every finding raised against the Oxtrel architecture, with the failing case that makes it real, its severity, the fix taken into the plan and the test or run that shows the fix holds. Rows DR1 to DR12 come from the review of the first plan (Design review of the architecture). Rows R6-1 to R6-3 come from the second review, raised as issue 6. Rows DR14 to DR16 come from the review of the plan's two tiers in the nMOS band. Rows C1 to C4 come from probes of the core on cells outside the library, row C5 from the first run of the block flow on characterised Liberty, rows C6 and C7 from the probe cells of ``tests/cases/probes`` while the core was made ready for CPAL cells, rows RV1 to RV5 from one reviewer's read of that change before it landed, rows T1 to T5 from the work on two tiers, row DR17 from the design review's reviewer on its changes, and rows B1 to B6 from CPAL_BUF and its chain bench. A step is one of the order of work in Oxtrel architecture, section 13.
+This table holds every finding raised against the Oxtrel architecture, with the failing case that makes it real, its severity, the fix taken into the plan and the test or run that shows the fix holds. Rows DR1 to DR12 come from the review of the first plan (Design review of the architecture). Rows R6-1 to R6-3 come from the second review, raised as issue 6. Rows DR14 to DR16 come from the review of the plan's two tiers in the nMOS band. Rows C1 to C4 come from probes of the core on cells outside the library, row C5 from the first run of the block flow on characterised Liberty, rows C6 and C7 from the probe cells of ``tests/cases/probes`` while the core was made ready for CPAL cells, rows RV1 to RV5 from one reviewer's read of that change before it landed, rows T1 to T5 from the work on two tiers, row DR17 from the design review's reviewer on its changes, and rows B1 to B7 from CPAL_BUF and its chain bench. A step is one of the order of work in Oxtrel architecture, section 13.
 
 A row is closed only when its covering test or run exists and passes in CI. Until then the finding stands in the pending list (``signoff/pending``) under the key ``plan:review:ID``, and no release is cut while that list holds a row. When you land the part that covers a finding, you update the row's status and remove its pending row in the same change. A fix may not ease a requirement or a locked row.
 
@@ -110,13 +110,13 @@ A row is closed only when its covering test or run exists and passes in CI. Unti
      - medium
      - The CPAL_BUF work tried pull-downs on the rail that evaluates 0, reports the stress of every device beside its rating, and states why N9 and N10 take their gates from the VDD rail.
      - The chain bench, which prints ``stress_v`` with the gate and channel stress of every device of stage 2, checked against a second reader of the waveform in ``tests/test_chain_bench.py``. The CPAL_BUF datasheet and the CPAL_BUF isolation and sizing study.
-     - Open. The case holds after extraction: N9 and N10 see 3.845 V (typ) and 3.526 V (slow) from gate to drain, because X floats near 0 and is coupled to -0.55 V as PHI falls. Pull-downs on X and X_N held X at -0.03 V but broke the bootstrap margin at both corners (-0.75 V and -1.06 V at ``n5_w`` = 1.4 um) and made the cell 29 sites wide, so they were not kept. The stretch row ``stress`` stays unmet at typ and stands on the pending list with R6-1.
+     - Open. The case holds after extraction: N9 and N10 see 3.843 V (typ) and 3.521 V (slow) from gate to drain, because X floats near 0 and is coupled to -0.55 V as PHI falls. Pull-downs on X and X_N held X at -0.03 V but broke the bootstrap margin at both corners (-0.75 V and -1.06 V at ``n5_w`` = 1.4 um) and made the cell 29 sites wide, so they were not kept. The stretch row ``stress`` stays unmet at typ and stands on the pending list with R6-1.
    * - R6-1
      - Stage 2 passing a 1 must lift X to at least VDD + VTN, which is 3.3 + 1.10 = 4.40 V at typ and 3.0 + 1.11 = 4.11 V at slow. While PHI2 still holds after A has returned to 0, N1 and N2 have 0 V on their gates and X on their drains, so their VGD is at least that level (about 4.7 V in the schematic trial) against the 3.6 V of the stress row. VGD does not depend on L, so a variant at L = 0.6 is stressed the same and a longer L cannot cure it (Oxtrel architecture, sections 3 and 7.4). Probe figures: see the note below the table.
      - high
      - The review suggests a series nMOS with its gate at VDD between the pass network and X, and another before X_N, in every CPAL cell. The description of CPAL_BUF and of every later CPAL cell carries this rule. X and X_N are isolated from the pass network while they bootstrap, and a longer L is not offered as the cure. The probe below shows that the series device alone leaves ``stress_v`` at 3.73 V, so the design of CPAL_BUF must also limit the undershoot of a floating X.
      - Spec rows ``x_bootstrap`` and ``stress`` of the chain bench, and the stress figure of each CPAL cell.
-     - Open in part. CPAL_BUF carries N9 and N10 (0.30 um), and on its extracted netlist the locked bootstrap row holds at both corners (+0.360 V typ, +0.024 V slow at ``n5_w`` = 1.30 um) while N1 to N4 see at most 3.30 V. ``stress_v`` is 3.845 V at typ (row DR17), so the stress part stays on the pending list.
+     - Open in part. CPAL_BUF carries N9 and N10 (0.45 um), and on its extracted netlist the locked bootstrap row holds at both corners (+0.356 V typ, +0.013 V slow at ``n5_w`` = 1.35 um) while N1 to N4 see at most 3.30 V. ``stress_v`` is 3.843 V at typ (row DR17), so the stress part stays on the pending list.
    * - R6-2
      - The Verilog models output the sampled function from the true input rails only. A block that miswires a complement input (B_N) passes all 32 combinations of the gate-level test and passes LVS.
      - medium
@@ -272,10 +272,12 @@ also holds a Via1's Metal2 pad against other nets' Metal2 on the tracks beside i
 CPAL_BUF and the chain bench
 ----------------------------
 
-CPAL_BUF is the first CPAL cell of the library. It is the buffer of the probes with N9 and N10 at 0.30 um and
-``n5_w`` at 1.30 um, which the CPAL_BUF isolation and sizing study chose, and the core draws it in 16 sites. The chain
-bench runs three of them on the phases of ``benches/phases.inc`` at both corners in every ``signoff run``. The rows
-below come from this work.
+CPAL_BUF is the first CPAL cell of the library. It is the buffer of the probes with N9 and N10 at 0.45 um and
+``n5_w`` at 1.35 um, the least width that meets the bootstrap row at the slow corner (CPAL_BUF isolation and sizing
+study). The core draws it in 16 sites (7.68 um), against the 11 sites of the hand-drawn trial in two tiers at
+``n5_w`` = 1.0 um and the 12 sites the core gives at 1.0 um (row T1). Above 1.10 um N5 and N6 leave the stack over N7
+and N8, which costs four sites. The chain bench runs three of them on the phases of ``benches/phases.inc`` at both
+corners in every ``signoff run``. The rows below come from this work.
 
 .. list-table::
    :header-rows: 1
@@ -299,8 +301,13 @@ below come from this work.
    * - B3
      - Between ``n5_w`` = 1.01 and 1.10 um the generator falls back to one row (23 sites). X's wiring then runs the length of the cell, and the bootstrap margin falls to -1.20 V (typ) and -1.46 V (slow) at 1.10 um, against +0.28 V and -0.08 V at 1.20 um in 16 sites.
      - high
-     - None in the core yet (row T3). The default ``n5_w`` lies outside that window, and the datasheet says the window must not be used.
+     - None in the core yet (row T3). The default ``n5_w`` lies outside that window, and the datasheet says the window must not be used. With N9 and N10 at 0.45 um the cell also falls back to one row at 2.085 um.
      - The CPAL_BUF isolation and sizing study, section 1. signoff's drc and lvs on CPAL_BUF at 1.10 and 1.105 (``make variants-signoff``).
+   * - B7
+     - With N9 and N10 at 0.30 um, the width that draws the least energy of those tried, the generator falls back to one row up to 1.10 um and from 2.10 to 2.20 um, and routes no placement from 2.25 to 2.33 um, a width the variants must judge. 0.40 um behaves the same.
+     - medium
+     - N9 and N10 are 0.45 um, the narrowest width tried that the generator draws at every ``n5_w``. The chain then draws 5.6 fJ per cycle more (typ, at 1.40 um) than with 0.30 um. Making the narrower devices tile is left to the core.
+     - The CPAL_BUF isolation and sizing study, section 5. ``make variants-signoff``, whose seven widths all generate.
    * - B4
      - ``low_frac`` is the highest level of the rail that should be low, so the lower bound of the locked row ``low`` (-0.05) is reached only when that rail stays under -0.165 V for a whole window. A short undershoot below VSS is not caught.
      - low

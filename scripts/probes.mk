@@ -22,12 +22,4 @@ probes: cells
 
 # Judge the probes' drawn views; only a partial verdict with exit 0 passes
 probes-signoff: probes
-	@rm -f build/probes-signoff.out
-	@status=0; \
-	signoff run $(PROBES_CONFIG) --only $(PROBES_CHECKS) 2>&1 | tee build/probes-signoff.out || status=$$?; \
-	verdict=$$(tail -n 1 build/probes-signoff.out); \
-	if [ $$status -ne 0 ]; then echo "probes-signoff: signoff exited $$status"; exit 1; fi; \
-	case "$$verdict" in \
-	  "SIGNOFF PARTIAL"*) ;; \
-	  *) echo "probes-signoff: last line is '$${verdict:-(none)}', not SIGNOFF PARTIAL"; exit 1 ;; \
-	esac
+	$(call partial_signoff,$(PROBES_CONFIG),$(PROBES_CHECKS),build/probes-signoff.out,probes-signoff)

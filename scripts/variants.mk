@@ -21,12 +21,4 @@ variants: cells
 
 # Judge the variants' drc and lvs; only a partial verdict with exit 0 passes
 variants-signoff: variants
-	@rm -f build/variants-signoff.out
-	@status=0; \
-	signoff run $(VARIANTS_CONFIG) --only $(VARIANTS_CHECKS) 2>&1 | tee build/variants-signoff.out || status=$$?; \
-	verdict=$$(tail -n 1 build/variants-signoff.out); \
-	if [ $$status -ne 0 ]; then echo "variants-signoff: signoff exited $$status"; exit 1; fi; \
-	case "$$verdict" in \
-	  "SIGNOFF PARTIAL"*) ;; \
-	  *) echo "variants-signoff: last line is '$${verdict:-(none)}', not SIGNOFF PARTIAL"; exit 1 ;; \
-	esac
+	$(call partial_signoff,$(VARIANTS_CONFIG),$(VARIANTS_CHECKS),build/variants-signoff.out,variants-signoff)

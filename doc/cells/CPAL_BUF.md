@@ -23,29 +23,29 @@ CPAL_BUF is a complementary pass-transistor adiabatic buffer, Y = A and Y_N = !A
 | --- | --- | --- | --- |
 | N1, N2 | 0.50 / 0.45 | XI; A, A_N; A | precharge and clear XI from A |
 | N3, N4 | 0.50 / 0.45 | XIN; A_N, A; A_N | precharge and clear XIN from A_N |
-| N9, N10 | 0.30 / 0.45 | X, X_N; VDD; XI, XIN | isolate X and X_N from the pass network |
+| N9, N10 | 0.45 / 0.45 | X, X_N; VDD; XI, XIN | isolate X and X_N from the pass network |
 | N5, N6 | `n5_w` / 0.45 | Y, Y_N; X, X_N; PHI | bootstrapped transmission gates |
 | P1, P2 | 1.50 / 0.40 | Y, Y_N; Y_N, Y; PHI | cross-coupled pull-ups from PHI |
 | N7, N8 | 0.50 / 0.45 | Y, Y_N; Y_N, Y; VSS | cross-coupled clamps |
 
-`n5_w` ranges from 0.30 to 4.0 um, and its default is 1.30 um. The nets X, X_N, XI and XIN are labelled in the layout, so benches can probe them. VDD biases the NWell and the gates of N9 and N10, and VSS takes the clamps and the substrate.
+`n5_w` ranges from 0.30 to 4.0 um, and its default is 1.35 um. The nets X, X_N, XI and XIN are labelled in the layout, so benches can probe them. VDD biases the NWell and the gates of N9 and N10, and VSS takes the clamps and the substrate.
 
-The default `n5_w` is set by the bootstrap row of the chain bench at the slow corner. On a 0.05 um grid the least width that meets it is 1.25 um, which leaves 5 mV, and 1.30 um is used for a margin of 24 mV at the same width and energy. Between 1.01 and 1.10 um the generator falls back to one row (23 sites), where X's wiring runs the length of the cell and the margin falls by more than 1.2 V, so these widths must not be used. The sweep that sets this is in the CPAL_BUF isolation and sizing study, sections 1 and 2.
+The default `n5_w` is the least width on a 0.05 um grid that meets the bootstrap row of the chain bench at the slow corner, with N9 and N10 at 0.45 um. At 1.30 um the slow margin is -12 mV, at 1.35 um +13 mV and at 1.40 um +37 mV. The cell is 12 sites wide up to 1.00 um, 16 sites from 1.105 to 2.08 um, 17 from 2.09 to 2.33 um and 20 from 2.335 um. Between 1.005 and 1.10 um, and at 2.085 um, the generator falls back to one row (23 sites), where X's wiring runs the length of the cell. At 1.10 um this costs more than 1.2 V of margin, so these widths must not be used. The sweeps that set this are in the CPAL_BUF isolation and sizing study, sections 1, 2 and 5.
 
 ## Chain bench
 
-The figures below come from `signoff sim signoff/oxtrel.toml chain` on the netlist that `signoff extract` writes for this layout (16 sites, N9 and N10 at 0.30 um, `n5_w` = 1.30 um). Three CPAL_BUF in a chain on PHI1, PHI2 and PHI3 carry a '1010' pattern at 100 MHz (six slots of 1.667 ns), with 20 fF on each rail of the last stage. The same bench runs in every `signoff run`.
+The figures below come from `signoff sim signoff/oxtrel.toml chain` on the netlist that `signoff extract` writes for this layout (16 sites, N9 and N10 at 0.45 um, `n5_w` = 1.35 um). Three CPAL_BUF in a chain on PHI1, PHI2 and PHI3 carry a '1010' pattern at 100 MHz (six slots of 1.667 ns), with 20 fF on each rail of the last stage. The same bench runs in every `signoff run`.
 
 | figure | typ (tt, 3.3 V, 25 C) | slow (ss, 3.0 V, 125 C) | locked row |
 | --- | --- | --- | --- |
 | `vtn_v`, N5's threshold with its source at VDD (V) | 1.105 | 1.113 | |
-| peak of stage 2's X and X_N (V) | 4.772, 4.765 | 4.137, 4.141 | |
-| `x_margin_v` (V) | +0.360 | +0.024 | at least 0; stretch row 0.2 missed at slow |
+| peak of stage 2's X and X_N (V) | 4.767, 4.761 | 4.126, 4.132 | |
+| `x_margin_v` (V) | +0.356 | +0.013 | at least 0; stretch row 0.2 missed at slow |
 | `swing_frac` | 1.000 | 1.000 | at least 0.95 |
 | `low_frac` | 0.021 | 0.029 | within 0.05 |
 | `pattern_errors` | 0 | 0 | 0 |
-| `stress_v` (V) | 3.845 | 3.526 | stretch row 3.6 missed at typ |
-| `energy_fj`, three phases per cycle (fJ) | 114.4 | 122.0 | |
+| `stress_v` (V) | 3.843 | 3.521 | stretch row 3.6 missed at typ |
+| `energy_fj`, three phases per cycle (fJ) | 120.4 | 126.6 | |
 
 ## Oxide stress
 
@@ -53,18 +53,18 @@ The process specification rates the gate of an HV nMOS at VGS of at most 3.3 V a
 
 | device | gate, typ (V) | gate, slow (V) | VDS, typ (V) | VDS, slow (V) | gate against 3.3 V |
 | --- | --- | --- | --- | --- | --- |
-| N1 | 2.474 | 2.165 | 2.474 | 2.165 | under |
-| N2 | 3.300 | 2.998 | 2.474 | 2.165 | at |
-| N3 | 2.538 | 2.228 | 2.538 | 2.228 | under |
-| N4 | 3.300 | 2.998 | 2.538 | 2.228 | at |
-| N9 | 3.845 | 3.526 | 2.427 | 2.095 | over by 0.55 V |
-| N10 | 3.835 | 3.511 | 2.326 | 2.017 | over by 0.54 V |
-| N5 | 3.552 | 3.281 | 3.300 | 3.000 | over by 0.25 V |
-| N6 | 3.471 | 3.204 | 3.301 | 3.001 | over by 0.17 V |
+| N1 | 2.485 | 2.176 | 2.485 | 2.176 | under |
+| N2 | 3.300 | 2.998 | 2.485 | 2.176 | at |
+| N3 | 2.543 | 2.234 | 2.543 | 2.234 | under |
+| N4 | 3.300 | 2.998 | 2.543 | 2.234 | at |
+| N9 | 3.843 | 3.521 | 2.413 | 2.075 | over by 0.54 V |
+| N10 | 3.829 | 3.501 | 2.319 | 2.003 | over by 0.53 V |
+| N5 | 3.539 | 3.269 | 3.300 | 3.000 | over by 0.24 V |
+| N6 | 3.465 | 3.197 | 3.301 | 3.001 | over by 0.17 V |
 | P1, P2 | 3.301 | 3.001 | 3.301 | 3.001 | at |
 | N7, N8 | 3.300 | 3.000 | 3.300 | 3.000 | at |
 
-Every VDS stays under 5.3 V. The bench does not count the gate-to-bulk voltage. That of N5 and N6 reaches the bootstrap peak (4.77 V typ, 4.14 V slow) while their channels are inverted, and that of P1 and P2 reaches 3.66 V (typ), as the study's per-device run gives (section 4). N9 and N10 carry the largest gate stress. On the rail that evaluates 0, X floats near 0 once both inputs have returned to 0, and it is coupled to about -0.55 V when PHI falls, while the gate of N9 sits at VDD. The same undershoot puts N5's gate 0.25 V past the supply against PHI. Without N9 and N10, N2 and N4 would see about 5.0 V from gate to drain, so the isolation moves the stress from the pass network to two devices and lowers it by about 1.2 V. A small pull-down on X gated by X_N, and on X_N gated by X, was tried to hold that rail at VSS. It broke the bootstrap margin at both corners on the extracted cell (-0.75 V and -1.06 V at `n5_w` = 1.4 um), made the cell 29 sites wide and moved the stress onto the pull-downs, so it was not kept. The stress row of the specification (3.6 V) therefore stays unmet at the typical corner.
+Every VDS stays under 5.3 V. The bench does not count the gate-to-bulk voltage. That of N5 and N6 reaches the bootstrap peak (4.77 V typ, 4.14 V slow) while their channels are inverted, and that of P1 and P2 reaches 3.66 V (typ), as the study's per-device run gives (section 4). N9 and N10 carry the largest gate stress. On the rail that evaluates 0, X floats near 0 once both inputs have returned to 0, and it is coupled to about -0.55 V when PHI falls, while the gate of N9 sits at VDD. The same undershoot puts N5's gate 0.24 V past the supply against PHI. Without N9 and N10, N2 and N4 would see about 5.0 V from gate to drain, so the isolation moves the stress from the pass network to two devices and lowers it by about 1.2 V. A small pull-down on X gated by X_N, and on X_N gated by X, was tried to hold that rail at VSS. It broke the bootstrap margin at both corners on the extracted cell (-0.75 V and -1.06 V at `n5_w` = 1.4 um), made the cell 29 sites wide and moved the stress onto the pull-downs, so it was not kept. The stress row of the specification (3.6 V) therefore stays unmet at the typical corner.
 
 A longer gate is not a cure for N9 and N10, because their gate-to-drain voltage does not depend on L. A rated variant (L = 0.6 um for the nMOS, 0.5 um for the pMOS) is a build of the other devices only.
 
@@ -74,7 +74,7 @@ N9 and N10 take their gates from the VDD rail inside the cell. A gate draws no c
 
 ## Energy of the isolation
 
-In the schematic chain at 100 MHz (typ), the three phases deliver 57.6 fJ per cycle without N9 and N10, 78.9 fJ with them at 0.5 um and 70.7 fJ at 0.3 um. The extra is drawn only by stages that drive another stage. With N9 and N10 at 0.5 um it is 10.8 fJ per such stage, of which the receiving stage's input pairs N1 to N4 take 6.8 fJ, N9 and N10 take 2.6 fJ, and the driving stage's clamps take 1.2 fJ. The input pairs move 30 % more charge, because XI and XIN hold charge beside X and X_N, and that charge is dumped into the low input rail at each return to zero. The charge held on XI grows with the width of N9, so 0.30 um, the narrowest width tried, draws the least. On the extracted cell at `n5_w` = 1.40 um the chain draws 123.0, 119.3 and 115.5 fJ (typ) with N9 and N10 at 0.5, 0.4 and 0.3 um, and the slow margin rises from +0.020 to +0.067 V as they narrow.
+In the schematic chain at 100 MHz (typ), the three phases deliver 57.6 fJ per cycle without N9 and N10, 78.9 fJ with them at 0.5 um and 70.7 fJ at 0.3 um. The extra is drawn only by stages that drive another stage. With N9 and N10 at 0.5 um it is 10.8 fJ per such stage, of which the receiving stage's input pairs N1 to N4 take 6.8 fJ, N9 and N10 take 2.6 fJ, and the driving stage's clamps take 1.2 fJ. The input pairs move 30 % more charge, because XI and XIN hold charge beside X and X_N, and that charge is dumped into the low input rail at each return to zero. The charge held on XI grows with the width of N9, so a narrower N9 draws less. On the extracted cell at `n5_w` = 1.40 um the chain draws 123.0, 121.1, 119.3 and 115.5 fJ (typ) with N9 and N10 at 0.5, 0.45, 0.4 and 0.3 um, and the slow margin rises from +0.020 to +0.067 V as they narrow. Below 0.45 um the generator cannot keep the cell in two tiers at every `n5_w`: at 0.30 and 0.40 um it falls back to one row up to 1.10 um and from 2.10 to 2.20 um, and fails to route from 2.25 to 2.33 um. N9 and N10 are therefore 0.45 um, the narrowest width tried that the generator draws over the whole range, which gives up 5.6 fJ (typ) against 0.30 um.
 
 ## Views not built yet
 

@@ -4,21 +4,22 @@ This study sizes N5/N6 and N9/N10 of CPAL_BUF against the locked bootstrap row, 
 
 ## Recommendation
 
+The study first recommended N9 and N10 at 0.30 um with `n5_w` = 1.30 um. The generator cannot draw that cell over the whole range of `n5_w` (section 5), so the library takes the narrowest width tried that it can draw everywhere.
+
 | item | choice | reason |
 |---|---|---|
-| N9, N10 width | 0.30 um (L 0.45) | lowest energy and the largest bootstrap margin of the three widths tried at every n5_w above 1.105, with the same stress |
+| N9, N10 width | 0.45 um (L 0.45) | the narrowest width tried that the generator draws in two tiers at every `n5_w`; 0.30 um would draw 5.6 fJ less per cycle (typ) |
 | pull-downs on X and X_N | not kept | the bootstrap margin fails at both corners on the extracted cell, the cell grows from 16 to 29 sites, energy rises by about 60 %, and the stress moves onto the pull-downs themselves |
-| n5_w default | 1.30 um with N9/N10 at 0.30 um (least passing 1.25 um) | 1.25 passes the slow corner by only 5 mV, and 1.30 keeps 24 mV for the same energy and width |
-| n5_w, if N9/N10 stay 0.50 um | 1.40 um | least passing width on a 0.05 um grid |
+| n5_w default | 1.35 um with N9/N10 at 0.45 um | the least width on a 0.05 um grid that meets the bootstrap row at the slow corner (+13 mV) |
 
-With N9/N10 at 0.30 um and n5_w = 1.30 the cell is 16 sites wide and gives (extracted):
+With N9/N10 at 0.45 um and n5_w = 1.35 the cell is 16 sites wide and gives (extracted):
 
 | corner | x_margin_v | swing_frac | low_frac | pattern_errors | stress_v | energy_fj |
 |---|---|---|---|---|---|---|
-| typ | +0.360 | 1.000 | 0.021 | 0 | 3.845 | 114.4 |
-| slow | +0.024 | 1.000 | 0.029 | 0 | 3.526 | 122.0 |
+| typ | +0.356 | 1.000 | 0.021 | 0 | 3.843 | 120.4 |
+| slow | +0.013 | 1.000 | 0.029 | 0 | 3.521 | 126.6 |
 
-The stress row (`stress_v <= 3.6`) is still missed at typ (3.85 V on N9). None of the changes tried here cures it, as described in the section on pull-downs.
+The stress row (`stress_v <= 3.6`) is still missed at typ (3.84 V on N9). None of the changes tried here cures it, as described in the section on pull-downs.
 
 ## How the runs were made
 
@@ -208,3 +209,29 @@ Against the 3.3 V VGS rating and the 3.6 V stress row, N9, N10 (3.84 V) and N5 (
 - N9/N10 narrower than 0.30 um, a lower gate bias for N9/N10, and a tie device were not simulated.
 - The schematic energy split was run at n5_w = 1.0 only. The extracted split is by phase and not by device, because the extracted netlist has no terminal sensing.
 - signoff's drawn checks (drc, lvs beyond what `signoff extract` does, pex, lef) were not run on the study's variants. They run on the recommended cell in every `signoff run`, and drc and lvs on the width variants of `signoff/variants.toml`.
+
+## 5. The width of N9 and N10 that the generator draws
+
+Each width of N9 and N10 was generated with `build/core/oxtrel cell` at every `n5_w` from 0.30 to 4.0 um in steps of 0.05 um, and at 2.33 and 2.335 um. The table gives the width in sites.
+
+| N9, N10 (um) | 0.30 to 1.00 | 1.05 to 1.10 | 1.15 to 2.05 | 2.10 to 2.20 | 2.25 to 2.33 | 2.335 to 4.0 |
+|---|---|---|---|---|---|---|
+| 0.30 | 23 | 23 | 16 | 23 | not routed | 20 |
+| 0.40 | 23 | 23 | 16 | 23 | not routed | 20 |
+| 0.45 | 12 | 23 | 16 | 17 | 17 | 20 |
+| 0.50 | 12 | 23 | 16 | 17 | 17 | 20 |
+
+At 0.30 and 0.40 um the cell falls back to one row where it should have two tiers, and from 2.25 to 2.33 um no placement routes ("nets cannot be routed without overlap: Y Y_N PHI"). At 0.45 um, swept again in steps of 0.005 um, the cell is 12 sites up to 1.00 um, 23 from 1.005 to 1.10 um and at 2.085 um, 16 from 1.105 to 2.08 um, 17 from 2.09 to 2.33 um and 20 from 2.335 um, and every width generates.
+
+Run: `N9_W=0.45 benches/probes/n5_w_sweep.sh 1.30 1.35 1.40` (extracted).
+
+| n5_w (um) | sites | corner | x_margin_v | swing_frac | low_frac | pattern_errors | stress_v | energy_fj |
+|---|---|---|---|---|---|---|---|---|
+| 1.30 | 16 | typ | +0.335 | 1.000 | 0.021 | 0 | 3.840 | 119.9 |
+| 1.30 | 16 | slow | -0.012 | 1.000 | 0.029 | 0 | 3.518 | 127.2 |
+| 1.35 | 16 | typ | +0.356 | 1.000 | 0.021 | 0 | 3.843 | 120.4 |
+| 1.35 | 16 | slow | +0.013 | 1.000 | 0.029 | 0 | 3.521 | 126.6 |
+| 1.40 | 16 | typ | +0.376 | 1.000 | 0.021 | 0 | 3.846 | 121.1 |
+| 1.40 | 16 | slow | +0.037 | 1.000 | 0.029 | 0 | 3.525 | 126.3 |
+
+The figures at 1.35 um equal those of the chain bench on the library cell. Section 4's per-device figures were taken on the cell with N9 and N10 at 0.30 um. The CPAL_BUF datasheet gives them for the library cell, from the chain bench.

@@ -134,7 +134,11 @@ print n5_vds_v n6_vds_v p1_vds_v p2_vds_v n7_vds_v n8_vds_v
 let stress_v = vecmax(stress)
 print stress_v
 
-* stage 3 rails in each evaluation window; Y3 carries 1 in odd cycles
+* stage 3 rails in each evaluation window; Y3 carries 1 in odd cycles.
+* The high level is the least the high rail holds from the sampling instant
+* to the end of PHI3's hold, the low level the most the other rail reaches
+* over the whole window. The first slot of the hold is left out of the high
+* level because the output still settles there, a slot later than PHI.
 let slot = clock_period/6
 let high_min = 2*supply
 let low_max = -supply
@@ -144,16 +148,19 @@ while cycle lt 12
   let t_start = cycle*clock_period + 4*slot
   let t_end = t_start + clock_period
   let t_sample = cycle*clock_period + 6*slot
+  let t_fall = cycle*clock_period + 7*slot
   meas tran y_peak max v(y3) from=$&t_start to=$&t_end
   meas tran y_n_peak max v(y3_n) from=$&t_start to=$&t_end
+  meas tran y_hold min v(y3) from=$&t_sample to=$&t_fall
+  meas tran y_n_hold min v(y3_n) from=$&t_sample to=$&t_fall
   meas tran y_sample find v(y3) at=$&t_sample
   meas tran y_n_sample find v(y3_n) at=$&t_sample
   if cycle % 2 eq 1
-    let rail_high = y_peak
+    let rail_high = y_hold
     let rail_low = y_n_peak
     let good = (y_sample gt supply/2) and (y_n_sample lt supply/2)
   else
-    let rail_high = y_n_peak
+    let rail_high = y_n_hold
     let rail_low = y_peak
     let good = (y_n_sample gt supply/2) and (y_sample lt supply/2)
   end

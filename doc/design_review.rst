@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds every finding raised against the Oxtrel architecture, with the failing case that makes it real, its severity, the fix taken into the plan and the test or run that shows the fix holds. Rows DR1 to DR12 come from the review of the first plan (Design review of the architecture). Rows R6-1 to R6-3 come from the second review, raised as issue 6. Rows DR14 to DR16 come from the review of the plan's two tiers in the nMOS band. Rows C1 to C4 come from probes of the core on cells outside the library, row C5 from the first run of the block flow on characterised Liberty, rows C6 and C7 from the probe cells of ``tests/cases/probes`` while the core was made ready for CPAL cells, rows RV1 to RV5 from one reviewer's read of that change before it landed, rows T1 to T5 from the work on two tiers, row DR17 from the design review's reviewer on its changes, and rows B1 to B7 from CPAL_BUF and its chain bench. A step is one of the order of work in Oxtrel architecture, section 13.
+This table holds every finding raised against the Oxtrel architecture, with the failing case that makes it real, its severity, the fix taken into the plan and the test or run that shows the fix holds. Rows DR1 to DR12 come from the review of the first plan (Design review of the architecture). Rows R6-1 to R6-3 come from the second review, raised as issue 6. Rows DR14 to DR16 come from the review of the plan's two tiers in the nMOS band. Rows C1 to C4 come from probes of the core on cells outside the library, row C5 from the first run of the block flow on characterised Liberty, rows C6 and C7 from the probe cells of ``tests/cases/probes`` while the core was made ready for CPAL cells, rows RV1 to RV5 from one reviewer's read of that change before it landed, rows T1 to T5 from the work on two tiers, row DR17 from the design review's reviewer on its changes, and rows B1 to B7 from CPAL_BUF and its chain bench, and rows RB1 to RB5 from one reviewer's read of that change before it landed. A step is one of the order of work in Oxtrel architecture, section 13.
 
 A row is closed only when its covering test or run exists and passes in CI. Until then the finding stands in the pending list (``signoff/pending``) under the key ``plan:review:ID``, and no release is cut while that list holds a row. When you land the part that covers a finding, you update the row's status and remove its pending row in the same change. A fix may not ease a requirement or a locked row.
 
@@ -324,6 +324,51 @@ corners in every ``signoff run``. The rows below come from this work.
      - None. The second reader allows 0.5 %, which still catches a factor of 2 or a missing phase.
      - ``tests/test_chain_bench.py``.
 
+One reviewer on the CPAL_BUF change
+-----------------------------------
+
+One reviewer read the change that brought CPAL_BUF, its chain bench, its faults and its width variants before it
+landed, hunting faults between the parts, and stopped at five. The reviewer read the bench, the phase generator, the
+cell source and schematic, the tests of the bench, the faults and the variants, the variant writer, the changes to the
+characteriser, the block check and the datasheet writer, the study and the datasheet notes in full, and skimmed the
+core change, this table, the README and the Makefile. A whole ``signoff run`` on a clone ended in SIGNOFF OPEN with
+the three faults caught, and a schematic with N5 widened in one variant failed ``make variants-signoff``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - row
+     - failing case
+     - severity
+     - fix, or why none
+     - test or run
+   * - RB1
+     - ``n5_w`` ranges from 0.30 to 4.0 um, but the bootstrap row fails at the slow corner at 1.30 um and at every narrower width that the study ran, by more than 1.2 V in the one-row window, and nothing gates it. The variants are judged by drc and lvs alone, so CPAL_BUF at 1.10 um (23 sites) passes every gate while it cannot bootstrap.
+     - medium
+     - The datasheet names 1.35 um as the least width that meets the row and the one-row windows as unusable. The range stays as it is because the sizing study sweeps it from 0.30 um, and judging the margin at each width belongs to that study (step 7).
+     - Listed on the pending list as ``plan:review:RB1``.
+   * - RB2
+     - The chain and stress tables of the datasheet were typed into its notes, and ``rebuilt`` compares the generated page only with those notes, so a changed cell would keep old figures.
+     - medium
+     - A test holds every figure of both tables to a fresh run of the bench at both corners, within the rounding of the page.
+     - ``tests/test_chain_bench.py``, whose two datasheet tests failed on a copy of the notes with one margin and one VDS doubled.
+   * - RB3
+     - The pending rows ``oxtrel:logic:CPAL_BUF/*``, ``oxtrel:arcs:CPAL_BUF/*`` and ``oxtrel:liberty:CPAL_BUF/*`` would also hold a wrong function or a bad arc once a model exists.
+     - medium
+     - The rows name the items that fail today and no others: ``CPAL_BUF/*/run`` of logic and arcs and ``CPAL_BUF/*/present`` of liberty.
+     - ``signoff run`` with the narrowed rows, whose models checks end OPEN.
+   * - RB4
+     - ``swing_frac`` took the peak of the high rail in each window, so a rail that reaches VDD and then droops through PHI3's hold still read 1. The second reader repeats the deck's windows and parity, so an error in them would be repeated too.
+     - low
+     - The high level is the least the high rail holds from the sampling instant to the end of PHI3's hold. A first try over the whole hold read 0.925 at the slow corner, because the output still settles in the hold's first slot while its plateau is at 3.0 V, so that slot is left out. A stand-in whose high rail droops by 0.10 through the hold now reads 0.900. The windows and parity of the second reader are still the deck's, and only the test that Y3 carries the input one cycle later checks them apart.
+     - ``tests/test_chain_bench.py`` (the droop stand-in, and the latency and parity test).
+   * - RB5
+     - The datasheet writer gave a page from LEF and notes to any cell that no Liberty held, so a cell that dropped out of the Liberty would lose its timing silently.
+     - low
+     - The writer does so only while the pending list holds ``plan:view:NAME/liberty``, as the characteriser requires.
+     - ``tests/test_views_datasheet.py``, with the row missing, commented out or the list absent.
+
 Widths of the probe cells
 -------------------------
 
@@ -429,9 +474,10 @@ pending list for CPAL_BUF (step 3), whose design must bring ``stress_v`` to the 
 CI phase times
 --------------
 
-The phase times below are those that ``.ci/run`` printed for one run on a fresh clone of commit b11d19f, started as
-``taskset -c 0,1 env CI=true bash .ci/run`` so that every tool saw 2 cores. The ceilings are those of
-Oxtrel architecture, section 11.
+The phase times below are those that ``.ci/run`` printed for one run on a fresh clone of commit 6aafcf8, started as
+``taskset -c 6,7 env CI=true bash .ci/run`` so that every tool saw 2 cores. The ceilings are those of
+Oxtrel architecture, section 11. The phase ``signoff`` now holds the chain bench at both corners and the three fault
+copies, each rebuilt with ``make cells``.
 
 .. list-table::
    :header-rows: 1
@@ -442,26 +488,29 @@ Oxtrel architecture, section 11.
      - ceiling
    * - install, core
      - missing packages, the C++ build
-     - 1 s, 37 s
+     - 1 s, 51 s
      - 5 min
    * - cells, unit
-     - GDS and LEF of every cell, ctest and pytest
-     - 1 s, 16 s
+     - GDS and LEF of every cell, ctest and pytest (the chain bench's second reader among them)
+     - 1 s, 66 s
      - 2 min
    * - views
      - extraction, characterisation at both corners, Verilog and datasheets
-     - 8 s
+     - 9 s
      - 15 min
    * - block
      - ORFS from floorplan to GDS, the row-cell and row checks
-     - 60 s
+     - 52 s
      - 5 min
    * - signoff
      - ``signoff run`` whole
-     - 51 s
+     - 194 s
      - 15 min
+   * - probes-signoff, variants-signoff
+     - the drawn checks of the probes, drc and lvs of the CPAL_BUF width variants
+     - 39 s, 19 s
+     - not in the plan's table
    * - total
      -
-     - 174 s
+     - 432 s
      - 45 min
-

@@ -211,6 +211,13 @@ def site_count(lef, site, site_size, lef_name):
     return sites
 
 
+def pending_rows(path, cell):
+    path = Path(path)
+    if not path.is_file():
+        raise SourceError(f"cell {cell} is in no Liberty, and {path}, the list of open items, is no such file")
+    return {line.split()[0] for line in path.read_text().splitlines() if line.strip() and not line.lstrip().startswith("#")}
+
+
 def liberty_holds(corner, name):
     return any(name in group.args for group in corner.library.group.children("cell"))
 
@@ -479,6 +486,8 @@ def main(argv=None):
     parser.add_argument("--out", required=True, help="folder for NAME.md")
     parser.add_argument("--notes", default="cells",
                         help="folder of NAME/datasheet.md, the notes of a cell that no Liberty holds yet")
+    parser.add_argument("--pending", default="signoff/pending",
+                        help="open items; a cell without Liberty gets a page only under its row")
     parser.add_argument("cells", nargs="+")
     args = parser.parse_args(argv)
 
@@ -497,6 +506,8 @@ def main(argv=None):
             site_size = read_site(Path(args.lef) / f"{lef['site']}.lef", lef["site"])
             if any(liberty_holds(corner, cell) for corner in corners):
                 sheet = Sheet(cell, corners, lef, lef["site"], site_size, lef_path.name)
+            elif f"plan:view:{cell}/liberty" not in pending_rows(args.pending, cell):
+                raise SourceError(f"cell {cell} is in no Liberty, and {args.pending} has no row plan:view:{cell}/liberty")
             else:
                 sheet = LayoutSheet(cell, lef, lef["site"], site_size, lef_path.name,
                                     Path(args.notes) / cell / "datasheet.md")

@@ -173,6 +173,12 @@ def window_max(time, wave, start, end):
     return max(wave[low:high])
 
 
+def window_min(time, wave, start, end):
+    """Least value over [start, end], the ends taken by interpolation as ngspice's meas does."""
+    low, high = bisect.bisect_left(time, start), bisect.bisect_right(time, end)
+    return min(wave[low:high] + [value_at(time, wave, start), value_at(time, wave, end)])
+
+
 def value_at(time, wave, when):
     index = bisect.bisect_left(time, when)
     if index < len(time) and time[index] == when:
@@ -188,15 +194,17 @@ def x_margin(wave, vtn, vdd):
 
 
 def rails(wave, vdd, period=PERIOD):
-    """(swing_frac, low_frac) of stage 3 over cycles 8 to 11; Y3 is the high rail in odd cycles."""
+    """(swing_frac, low_frac) of stage 3 over cycles 8 to 11; Y3 is the high rail in odd cycles.
+
+    The high level is the least the high rail holds from the sampling instant to the end of PHI3's hold, the low
+    level the most the other rail reaches over the whole window."""
     time, highs, lows = wave["time"], [], []
     for cycle in range(8, 12):
         start = cycle * period + 4 * period / 6
-        y_peak = window_max(time, wave["v(y3)"], start, start + period)
-        y_n_peak = window_max(time, wave["v(y3_n)"], start, start + period)
-        high, low = (y_peak, y_n_peak) if cycle % 2 else (y_n_peak, y_peak)
-        highs.append(high)
-        lows.append(low)
+        hold = (cycle * period + 6 * period / 6, cycle * period + 7 * period / 6)
+        high_rail, low_rail = ("v(y3)", "v(y3_n)") if cycle % 2 else ("v(y3_n)", "v(y3)")
+        highs.append(window_min(time, wave[high_rail], *hold))
+        lows.append(window_max(time, wave[low_rail], start, start + period))
     return min(highs) / vdd, max(lows) / vdd
 
 

@@ -132,6 +132,18 @@ def test_a_sagging_high_rail_fails_swing_alone(tmp_path):
     assert figures["pattern_errors"] == 0
 
 
+def test_a_high_rail_that_droops_in_the_hold_fails_swing(tmp_path):
+    run = run_or_fail(tmp_path / "run", chain_tools.STAND_INS / "droop.spice")
+    figures = run.figures
+    report("droop by 0.10 in the hold", figures)
+    peaks = [chain_tools.window_max(run.wave["time"], run.wave["v(y3)"], cycle * chain_tools.PERIOD,
+                                    (cycle + 1) * chain_tools.PERIOD) for cycle in range(8, 12)]
+    print(f"Y3 peaks {[round(peak, 3) for peak in peaks]}")
+    assert max(peaks) > 0.95 * 3.3
+    assert figures["swing_frac"] == pytest.approx(0.90, abs=FRACTION)
+    assert -0.05 <= figures["low_frac"] <= 0.05
+
+
 def test_a_lifted_low_rail_fails_low_alone(tmp_path):
     figures = run_or_fail(tmp_path / "run", chain_tools.STAND_INS / "lift.spice").figures
     report("lift to 0.10", figures)
@@ -194,3 +206,67 @@ def test_a_missing_figure_raises(tmp_path):
     deck = chain_tools.write_deck(tmp_path, "a deck that prints other figures", body)
     with pytest.raises(BenchError, match="ngspice printed no vtn_v"):
         chain_tools.simulate(deck, chain_tools.FIGURES)
+
+
+# The figures that the CPAL_BUF datasheet states, against the bench on the cell as drawn
+
+DATASHEET = chain_tools.ROOT / "cells" / "CPAL_BUF" / "datasheet.md"
+CHAIN_ROWS = {"`vtn_v`": "vtn_v", "`x_margin_v`": "x_margin_v", "`swing_frac`": "swing_frac",
+              "`low_frac`": "low_frac", "`pattern_errors`": "pattern_errors", "`stress_v`": "stress_v",
+              "`energy_fj`": "energy_fj"}
+# The datasheet rounds volts and fractions to 3 digits and energy to 0.1 fJ
+ROUNDING = {"energy_fj": 0.051}
+
+
+@pytest.fixture(scope="module")
+def slow(tmp_path_factory):
+    return run_or_fail(tmp_path_factory.mktemp("chain_slow"), chain_tools.EXTRACTED, "slow")
+
+
+def datasheet_rows(section):
+    """{first cell: [the other cells]} of every table row in one section of the datasheet notes."""
+    if not DATASHEET.is_file():
+        pytest.fail(f"{DATASHEET} is missing")
+    rows, inside = {}, False
+    for line in DATASHEET.read_text().splitlines():
+        if line.startswith("## "):
+            inside = line == f"## {section}"
+        elif inside and line.startswith("| ") and not line.startswith("| ---"):
+            cells = [cell.strip() for cell in line.strip("|").split("|")]
+            rows[cells[0]] = cells[1:]
+    return rows
+
+
+def stated(text):
+    try:
+        return float(text.replace("+", ""))
+    except ValueError:
+        pytest.fail(f"the datasheet states {text!r} where a number belongs")
+
+
+def test_datasheet_chain_figures_are_the_bench_s(typical, slow):
+    rows = datasheet_rows("Chain bench")
+    for label, figure in CHAIN_ROWS.items():
+        row = next((cells for first, cells in rows.items() if first.startswith(label)), None)
+        assert row is not None, f"no row {label} in {DATASHEET}"
+        for run, text in zip((typical, slow), row[:2]):
+            print(f"{figure}: datasheet {text}, bench {run.figures[figure]:.4f}")
+            assert stated(text) == pytest.approx(run.figures[figure], abs=ROUNDING.get(figure, 0.0006))
+
+
+def test_datasheet_stress_per_device_is_the_bench_s(typical, slow):
+    rows = datasheet_rows("Oxide stress")
+    devices = list(chain_tools.stage_2_devices())
+    found = 0
+    for first, cells in rows.items():
+        names = [name.strip().lower() for name in first.split(",")]
+        if not all(name in devices for name in names):
+            continue
+        for name in names:
+            expected = (typical.figures[f"{name}_gate_v"], slow.figures[f"{name}_gate_v"],
+                        typical.figures[f"{name}_vds_v"], slow.figures[f"{name}_vds_v"])
+            print(f"{name}: datasheet {cells[:4]}, bench {[round(value, 4) for value in expected]}")
+            for text, value in zip(cells[:4], expected):
+                assert stated(text) == pytest.approx(value, abs=0.0011)
+            found += 1
+    assert found == len(devices), f"the datasheet's stress table lists {found} of {len(devices)} devices"

@@ -199,9 +199,11 @@ def test_cell_without_liberty_gets_size_pins_and_notes(tmp_path):
     notes = tmp_path / "notes" / "CPAL_BUF"
     notes.mkdir(parents=True)
     (notes / "datasheet.md").write_text("## Chain\n\nThe chain bench holds.\n")
+    pending = tmp_path / "pending"
+    pending.write_text("# Open items\nplan:view:CPAL_BUF/liberty  not built yet\n")
     out = tmp_path / "out"
     result = run_script("datasheet.py", "--corner", f"typ={TYP}", "--corner", f"slow={SLOW}", "--lef", ROOT / "lef",
-                        "--notes", tmp_path / "notes", "--out", out, "CPAL_BUF")
+                        "--notes", tmp_path / "notes", "--pending", pending, "--out", out, "CPAL_BUF")
     print(result.stdout + result.stderr, end="")
     assert result.returncode == 0
     text = (out / "CPAL_BUF.md").read_text()
@@ -211,13 +213,21 @@ def test_cell_without_liberty_gets_size_pins_and_notes(tmp_path):
     assert text.endswith("## Chain\n\nThe chain bench holds.\n")
 
 
-@pytest.mark.parametrize("notes_text, said", [(None, "has no notes"), ("\n\n", "is empty")])
-def test_cell_without_liberty_or_notes_fails(tmp_path, notes_text, said):
+@pytest.mark.parametrize("notes_text, pending_text, said", [
+    (None, "plan:view:CPAL_BUF/liberty  open\n", "has no notes"),
+    ("\n\n", "plan:view:CPAL_BUF/liberty  open\n", "is empty"),
+    ("## Chain\n", "plan:view:CPAL_BUF/verilog  open\n# plan:view:CPAL_BUF/liberty  a comment\n",
+     "has no row plan:view:CPAL_BUF/liberty"),
+    ("## Chain\n", None, "no such file")])
+def test_cell_without_liberty_notes_or_pending_row_fails(tmp_path, notes_text, pending_text, said):
     notes = tmp_path / "notes" / "CPAL_BUF"
     notes.mkdir(parents=True)
     if notes_text is not None:
         (notes / "datasheet.md").write_text(notes_text)
+    pending = tmp_path / "pending"
+    if pending_text is not None:
+        pending.write_text(pending_text)
     out = tmp_path / "out"
     result = run_script("datasheet.py", "--corner", f"typ={TYP}", "--corner", f"slow={SLOW}", "--lef", ROOT / "lef",
-                        "--notes", tmp_path / "notes", "--out", out, "INV_X1", "CPAL_BUF")
+                        "--notes", tmp_path / "notes", "--pending", pending, "--out", out, "INV_X1", "CPAL_BUF")
     assert_refused(result, out, "CPAL_BUF", said)

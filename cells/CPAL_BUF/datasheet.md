@@ -17,7 +17,7 @@ The default `n5_w` is the least width on a 0.05 um grid that meets the bootstrap
 
 ## Chain bench
 
-The figures below come from `signoff sim signoff/oxtrel.toml chain` on the netlist that `signoff extract` writes for this layout (16 sites, N9 and N10 at 0.45 um, `n5_w` = 1.35 um). Three CPAL_BUF in a chain on PHI1, PHI2 and PHI3 carry a '1010' pattern at 100 MHz (six slots of 1.667 ns), with 20 fF on each rail of the last stage. The same bench runs in every `signoff run`.
+The figures below come from `signoff sim signoff/oxtrel.toml chain` on the netlist that `signoff extract` writes for this layout (16 sites, N9 and N10 at 0.45 um, `n5_w` = 1.35 um). Three CPAL_BUF in a chain on PHI1, PHI2 and PHI3 carry a '1010' pattern at 100 MHz (six slots of 1.667 ns), with 20 fF on each rail of the last stage. The same bench runs in every `signoff run`, and `tests/test_chain_bench.py` holds the figures of this page to a fresh run of it at both corners.
 
 | figure | typ (tt, 3.3 V, 25 C) | slow (ss, 3.0 V, 125 C) | locked row |
 | --- | --- | --- | --- |

@@ -32,6 +32,8 @@ Every figure was made in a clone of the project after `make`, by the two scripts
 | `cpal_energy.sp` | Schematic chain with every device terminal sensed, in four copies run together: without N9/N10, and with them at 0.3, 0.4 and 0.5 um. It prints the energy of each phase (net, drawn and returned), the energy that stage 1 hands to stage 2's inputs, the energy absorbed by each device of stages 1 and 2, and the charge moved through the pass pairs and through N9/N10. |
 | `cpal_chain_split.sp` | The chain bench's circuit on any `CPAL_BUF` netlist (`CELL=...`). It prints VGD, VGS, VDS and VGB of every stage-2 device (N11/N12 included, which are meaningful only when the cell has them), the energy of each phase and of VDD, and the lowest X and X_N. Its energy total equals the chain bench's `energy_fj` on the same netlist (109.08 fJ typ at n5_w = 1.0), and its per-device maxima equal the bench's `nK_stress_v`. |
 
+In every table of this study `swing_frac` is the peak of the high rail in each window, as the bench read it then. The bench now takes the least level that the high rail holds from the sampling instant to the end of PHI3's hold, which gives 0.9998 (typ) and 0.9997 (slow) on the library cell.
+
 The first sweep (1.0 to 1.6) ran with an earlier version of `n5_w_sweep.sh` that had no N9 or pull-down options. The points 1.0 and 1.4 were run again with the final script and gave the same figures to the last digit.
 
 ## 1. Least n5_w with N9/N10 at 0.50 um

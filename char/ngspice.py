@@ -102,9 +102,10 @@ def run(folder, deck, what, minutes=20):
         raise CharError(f"{what}: ngspice ran past {minutes} minutes; see {log}") from None
     text = done.stdout + ("\n" + done.stderr if done.stderr else "")
     log.write_text(text)
+    # Name ngspice's own error ahead of its exit code
+    if found := errors(text):
+        raise CharError(f"{what}: ngspice failed: {found[0]}; see {log}")
     if done.returncode != 0:
         reason = f"signal {-done.returncode}" if done.returncode < 0 else f"exit code {done.returncode}"
         raise CharError(f"{what}: ngspice died ({reason}); see {log}")
-    if found := errors(text):
-        raise CharError(f"{what}: ngspice failed: {found[0]}; see {log}")
     return text

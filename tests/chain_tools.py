@@ -6,14 +6,13 @@ import math
 import os
 import re
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 from layout_tools import CASES, ROOT
 
 sys.path.insert(0, str(ROOT))
-from char import config, ngspice  # noqa: E402
+from char import CharError, config, ngspice  # noqa: E402
 
 BENCH = ROOT / "benches" / "chain.sp"
 PHASES = ROOT / "benches" / "phases.inc"
@@ -99,25 +98,15 @@ def assemble(folder, netlist, corner_name="typ"):
 # ngspice
 
 def simulate(deck, wanted=()):
-    """Run deck in batch in its folder; return (figures, log path). Fails on an error line or a wanted figure missing."""
+    """Run deck in batch in its folder, as the characteriser does; return (figures, log path)."""
     deck = Path(deck)
-    program = shutil.which("ngspice")
-    if program is None:
+    if shutil.which(ngspice.executable()[0]) is None:
         raise BenchError("ngspice is not on PATH")
-    env = dict(os.environ, SPICE_USERINIT_DIR=str(deck.parent.resolve()), OMP_NUM_THREADS="1")
-
-    # Run with one thread, as signoff does
-    done = subprocess.run([program, "-b", deck.name], cwd=deck.parent, env=env, stdin=subprocess.DEVNULL,
-                          capture_output=True, text=True, errors="replace")
-    text = done.stdout + "\n" + done.stderr
+    try:
+        text = ngspice.run(deck.parent, deck.name, deck.stem)
+    except CharError as error:
+        raise BenchError(str(error)) from None
     log = deck.with_suffix(".log")
-    log.write_text(text)
-
-    # Name ngspice's own error ahead of its exit code
-    if found := ngspice.errors(text):
-        raise BenchError(f"ngspice failed: {found[0]}; see {log}")
-    if done.returncode != 0:
-        raise BenchError(f"ngspice exited with {done.returncode}; see {log}")
     figures = ngspice.values(text)
     if missing := [name for name in wanted if name not in figures]:
         raise BenchError(f"ngspice printed no {missing[0]}; see {log}")

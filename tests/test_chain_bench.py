@@ -132,14 +132,14 @@ def test_a_sagging_high_rail_fails_swing_alone(tmp_path):
     assert figures["pattern_errors"] == 0
 
 
-def test_a_high_rail_that_droops_in_the_hold_fails_swing(tmp_path):
+def test_a_high_rail_that_droops_in_the_hold_fails_swing(tmp_path, vdd):
     run = run_or_fail(tmp_path / "run", chain_tools.STAND_INS / "droop.spice")
     figures = run.figures
     report("droop by 0.10 in the hold", figures)
     peaks = [chain_tools.window_max(run.wave["time"], run.wave["v(y3)"], cycle * chain_tools.PERIOD,
                                     (cycle + 1) * chain_tools.PERIOD) for cycle in range(8, 12)]
     print(f"Y3 peaks {[round(peak, 3) for peak in peaks]}")
-    assert max(peaks) > 0.95 * 3.3
+    assert max(peaks) > 0.95 * vdd
     assert figures["swing_frac"] == pytest.approx(0.90, abs=FRACTION)
     assert -0.05 <= figures["low_frac"] <= 0.05
 

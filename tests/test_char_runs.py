@@ -77,7 +77,8 @@ def test_filler_has_area_and_supplies_only(project):
 
 
 @pytest.mark.parametrize("mode, said", [("die", "ngspice died (exit code 1)"), ("kill", "ngspice died (signal 9)"),
-                                        ("error", "ngspice failed: Error: unknown subckt")])
+                                        ("error", "ngspice failed: Error: unknown subckt"),
+                                        ("error_exit", "ngspice failed: Error: unknown subckt")])
 def test_a_session_that_dies_fails_naming_cell_and_corner(project, mode, said):
     done = characterise(project, mode=mode)
     assert done.returncode == 1

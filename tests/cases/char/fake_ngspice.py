@@ -1,7 +1,7 @@
 """A stand-in for ngspice in the characteriser's tests: reads the deck's meas and print lines and prints made-up figures.
 
 FAKE_NGSPICE sets what it does: ok (the default), die (exit 1), kill (killed by a signal), silent (prints nothing),
-error (prints an ngspice error line), drop=NAME (that measure fails, as ngspice says it).
+error (prints an ngspice error line), error_exit (prints it and exits 1), drop=NAME (that measure fails, as ngspice says it).
 """
 
 import os
@@ -18,8 +18,10 @@ if mode == "kill":
     os.kill(os.getpid(), signal.SIGKILL)
 if mode == "silent":
     sys.exit(0)
-if mode == "error":
+if mode in ("error", "error_exit"):
     print("Error: unknown subckt: xdut a y vdd vss inv_x1")
+if mode == "error_exit":
+    sys.exit(1)
 
 vdd = float(re.search(r"^\.param vdd=(\S+)", deck, re.M)[1])
 ways = {}

@@ -83,7 +83,7 @@ CPAL_BUF is a complementary pass-transistor adiabatic buffer, Y = A and Y_N = !A
 | P1, P2 | 1.50 / 0.40 | Y, Y_N; Y_N, Y; PHI | cross-coupled pull-ups from PHI |
 | N7, N8 | 0.50 / 0.45 | Y, Y_N; Y_N, Y; VSS | cross-coupled clamps |
 
-`n5_w` ranges from 0.30 to 4.0 um, and its default is 1.35 um. The nets X, X_N, XI and XIN are labelled in the layout, so benches can probe them. VDD biases the NWell and the gates of N9 and N10, and VSS takes the clamps and the substrate.
+`n5_w` ranges from 0.30 to 4.0 um, and its default is 1.35 um. The nets X, X_N, XI and XIN are labelled in the layout, so benches can probe them. VDD biases the NWell and the gates of N9 and N10, and VSS takes the clamps and the substrate. Keep VDD up whenever a phase is, because a phase above VDD forward-biases the sources of P1 and P2 into the NWell.
 
 The default `n5_w` is the least width on a 0.05 um grid that meets the bootstrap row of the chain bench at the slow corner, with N9 and N10 at 0.45 um. At 1.30 um the slow margin is -12 mV, at 1.35 um +13 mV and at 1.40 um +37 mV. The cell is 12 sites wide up to 1.00 um, 16 sites from 1.105 to 2.08 um, 17 from 2.09 to 2.33 um and 20 from 2.335 um. Between 1.005 and 1.10 um, and at 2.085 um, the generator falls back to one row (23 sites), where X's wiring runs the length of the cell. At 1.10 um this costs more than 1.2 V of margin, so these widths must not be used. The sweeps that set this are in the CPAL_BUF isolation and sizing study, sections 1, 2 and 5.
 
